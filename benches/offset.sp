@@ -1,0 +1,213 @@
+sram64x4 offset: four amplifiers through the mux, untrimmed, then calibrated from reset and measured again
+.include $ROOT/netlist/sram_trim_logic.sp
+
+* Bitline load of one column without the array: 16 pass-gate drains and the wire.
+.param cbitline=30f
+
+vdd vdd 0 {vdd}
+
+* clock and inputs through 1 kOhm; address 3 selects column 3 of each bit
+vclk clk_source 0 pulse(0 {vdd} 5n 50p 50p 2.45n 5n)
+rclk clk_source clk 1k
+vhigh high 0 {vdd}
+vlow low 0 0
+ra0 high a0 1k
+ra1 high a1 1k
+ra2 low a2 1k
+ra3 low a3 1k
+ra4 low a4 1k
+ra5 low a5 1k
+rd0 low d0 1k
+rd1 low d1 1k
+rd2 low d2 1k
+rd3 low d3 1k
+rwe low we 1k
+vreset reset_source 0 dc 0
+rreset reset_source rst_n 1k
+
+* bitline drivers of the selected columns, moved by the search below
+vbl3 bl3_source 0 dc {vdd}
+vblb3 blb3_source 0 dc {vdd}
+vbl7 bl7_source 0 dc {vdd}
+vblb7 blb7_source 0 dc {vdd}
+vbl11 bl11_source 0 dc {vdd}
+vblb11 blb11_source 0 dc {vdd}
+vbl15 bl15_source 0 dc {vdd}
+vblb15 blb15_source 0 dc {vdd}
+rbl3 bl3_source bl3 1k
+rblb3 blb3_source blb3 1k
+rbl7 bl7_source bl7 1k
+rblb7 blb7_source blb7 1k
+rbl11 bl11_source bl11 1k
+rblb11 blb11_source blb11 1k
+rbl15 bl15_source bl15 1k
+rblb15 blb15_source blb15 1k
+
+xctrl clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we cal
++ al0 al1 al2 al3 al4 al5 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 dw0 dw1 dw2 dw3
++ wen wlen pch_b saeq_b sae vdd 0 sram_ctrl
+xprecharge bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 pch_b vdd sram_precharge
+xmux0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 dw0 wen dl0 dlb0 vdd 0 sram_colmux
+xmux1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 dw1 wen dl1 dlb1 vdd 0 sram_colmux
+xmux2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 dw2 wen dl2 dlb2 vdd 0 sram_colmux
+xmux3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 dw3 wen dl3 dlb3 vdd 0 sram_colmux
+xsa0 dl0 dlb0 sae saeq_b cal trim0 trim1 trim2 trim3 trim4 q0 vdd 0 sram_sa
+xsa1 dl1 dlb1 sae saeq_b cal trim5 trim6 trim7 trim8 trim9 q1 vdd 0 sram_sa
+xsa2 dl2 dlb2 sae saeq_b cal trim10 trim11 trim12 trim13 trim14 q2 vdd 0 sram_sa
+xsa3 dl3 dlb3 sae saeq_b cal trim15 trim16 trim17 trim18 trim19 q3 vdd 0 sram_sa
+xtrim clk rst_n q0 q1 q2 q3 cal done
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19
++ vdd 0 sram_trim_logic
+
+* loads: row decoder inputs, bitlines, outputs
+xwlen wlen 0 cparasitic c=4f
+xal2 al2 0 cparasitic c=4f
+xal3 al3 0 cparasitic c=4f
+xal4 al4 0 cparasitic c=4f
+xal5 al5 0 cparasitic c=4f
+xq0 q0 0 cparasitic c=10f
+xq1 q1 0 cparasitic c=10f
+xq2 q2 0 cparasitic c=10f
+xq3 q3 0 cparasitic c=10f
+xdone done 0 cparasitic c=10f
+xcbl0 bl0 0 cparasitic c={cbitline}
+xcbl1 bl1 0 cparasitic c={cbitline}
+xcbl2 bl2 0 cparasitic c={cbitline}
+xcbl3 bl3 0 cparasitic c={cbitline}
+xcbl4 bl4 0 cparasitic c={cbitline}
+xcbl5 bl5 0 cparasitic c={cbitline}
+xcbl6 bl6 0 cparasitic c={cbitline}
+xcbl7 bl7 0 cparasitic c={cbitline}
+xcbl8 bl8 0 cparasitic c={cbitline}
+xcbl9 bl9 0 cparasitic c={cbitline}
+xcbl10 bl10 0 cparasitic c={cbitline}
+xcbl11 bl11 0 cparasitic c={cbitline}
+xcbl12 bl12 0 cparasitic c={cbitline}
+xcbl13 bl13 0 cparasitic c={cbitline}
+xcbl14 bl14 0 cparasitic c={cbitline}
+xcbl15 bl15 0 cparasitic c={cbitline}
+xcblb0 blb0 0 cparasitic c={cbitline}
+xcblb1 blb1 0 cparasitic c={cbitline}
+xcblb2 blb2 0 cparasitic c={cbitline}
+xcblb3 blb3 0 cparasitic c={cbitline}
+xcblb4 blb4 0 cparasitic c={cbitline}
+xcblb5 blb5 0 cparasitic c={cbitline}
+xcblb6 blb6 0 cparasitic c={cbitline}
+xcblb7 blb7 0 cparasitic c={cbitline}
+xcblb8 blb8 0 cparasitic c={cbitline}
+xcblb9 blb9 0 cparasitic c={cbitline}
+xcblb10 blb10 0 cparasitic c={cbitline}
+xcblb11 blb11 0 cparasitic c={cbitline}
+xcblb12 blb12 0 cparasitic c={cbitline}
+xcblb13 blb13 0 cparasitic c={cbitline}
+xcblb14 blb14 0 cparasitic c={cbitline}
+xcblb15 blb15 0 cparasitic c={cbitline}
+
+* Each search step sets the differential 0.5 ns after a falling edge, and reads Q one cycle later.
+* Cycles 1 to 8 search the untrimmed offset with RST_N low. RST_N is released at 48 ns, calibration
+* ends at about 88 ns, and cycles 18 to 24 search the trimmed offset.
+.control
+save v(vdd) v(clk) v(rst_n) v(done) v(sae) v(q0) v(q1) v(q2) v(q3)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9)
++ v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19)
+stop when time = 8n
+tran 20p 130n
+let supply = v(vdd)[length(v(vdd)) - 1]
+* the read common mode, VDD less half the design differential
+let common = supply - 0.05
+
+* untrimmed, 8 steps over +-64 mV
+let lo = vector(4) * 0 - 0.064
+let hi = vector(4) * 0 + 0.064
+let q = vector(4) * 0
+let step = 0
+while step lt 8
+  let mid = (lo + hi) / 2
+  let bl = common + mid / 2
+  let blb = common - mid / 2
+  alter vbl3 dc = bl[0]
+  alter vblb3 dc = blb[0]
+  alter vbl7 dc = bl[1]
+  alter vblb7 dc = blb[1]
+  alter vbl11 dc = bl[2]
+  alter vblb11 dc = blb[2]
+  alter vbl15 dc = bl[3]
+  alter vblb15 dc = blb[3]
+  let pause = 13e-9 + 5e-9 * step
+  delete all
+  stop when time = $&pause
+  resume
+  let q[0] = v(q0)[length(v(q0)) - 1]
+  let q[1] = v(q1)[length(v(q1)) - 1]
+  let q[2] = v(q2)[length(v(q2)) - 1]
+  let q[3] = v(q3)[length(v(q3)) - 1]
+  let decide = q gt supply / 2
+  let hi = decide * mid + (1 - decide) * hi
+  let lo = decide * lo + (1 - decide) * mid
+  let step = step + 1
+end
+let untrimmed = (lo + hi) / 2
+
+* release reset with the bitlines back at VDD, and calibrate
+alter vreset dc = supply
+alter vbl3 dc = supply
+alter vblb3 dc = supply
+alter vbl7 dc = supply
+alter vblb7 dc = supply
+alter vbl11 dc = supply
+alter vblb11 dc = supply
+alter vbl15 dc = supply
+alter vblb15 dc = supply
+delete all
+stop when time = 93n
+resume
+
+* trimmed, 7 steps over +-16 mV
+let lo = vector(4) * 0 - 0.016
+let hi = vector(4) * 0 + 0.016
+let step = 0
+while step lt 7
+  let mid = (lo + hi) / 2
+  let bl = common + mid / 2
+  let blb = common - mid / 2
+  alter vbl3 dc = bl[0]
+  alter vblb3 dc = blb[0]
+  alter vbl7 dc = bl[1]
+  alter vblb7 dc = blb[1]
+  alter vbl11 dc = bl[2]
+  alter vblb11 dc = blb[2]
+  alter vbl15 dc = bl[3]
+  alter vblb15 dc = blb[3]
+  let pause = 98e-9 + 5e-9 * step
+  delete all
+  stop when time = $&pause
+  resume
+  let q[0] = v(q0)[length(v(q0)) - 1]
+  let q[1] = v(q1)[length(v(q1)) - 1]
+  let q[2] = v(q2)[length(v(q2)) - 1]
+  let q[3] = v(q3)[length(v(q3)) - 1]
+  let decide = q gt supply / 2
+  let hi = decide * mid + (1 - decide) * hi
+  let lo = decide * lo + (1 - decide) * mid
+  let step = step + 1
+end
+let trimmed = (lo + hi) / 2
+delete all
+resume
+
+let untrimmed_mv = 1000 * vecmax(abs(untrimmed))
+let trimmed_mv = 1000 * vecmax(abs(trimmed))
+let untrimmed_each = 1000 * untrimmed
+let trimmed_each = 1000 * trimmed
+echo "untrimmed_mv = $&untrimmed_mv"
+echo "trimmed_mv = $&trimmed_mv"
+echo "untrimmed each (mV): $&untrimmed_each"
+echo "trimmed each (mV): $&trimmed_each"
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(clk) v(rst_n) v(done) v(sae)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9)
++ v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19)
+.endc
+.end

@@ -1,0 +1,251 @@
+"""Known-answer tests of benches/measure.py on waveforms built here."""
+
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.2
+PERIOD = 5e-9
+STEP = 10e-12
+
+
+def ramp(time, start, level_from, level_to, edge=50e-12):
+    share = np.clip((time - start) / edge, 0.0, 1.0)
+    return level_from + (level_to - level_from) * share
+
+
+def clock(time):
+    phase = (time - PERIOD) % PERIOD
+    rising = np.clip(phase / 50e-12, 0, 1)
+    falling = np.clip((phase - PERIOD / 2) / 50e-12, 0, 1)
+    return VDD * np.where(time < PERIOD, 0.0, rising - falling)
+
+
+def macro_waves(cycles, q_events, extra=None):
+    """A clock with its first rising edge at 5 ns, and Q bits that step at given times: {bit: [(time, level), ...]}."""
+    time = np.arange(0, (cycles + 1) * PERIOD + PERIOD, STEP)
+    waves = {"time": time, "v(clk)": clock(time)}
+    for bit in range(4):
+        signal = np.zeros_like(time)
+        for moment, level in q_events.get(bit, []):
+            signal = signal + ramp(time, moment, 0.0, 1.0) * (level - signal)
+        waves[f"v(q{bit})"] = signal
+    waves.update(extra or {})
+    return waves
+
+
+def edge(cycle):
+    return PERIOD + cycle * PERIOD
+
+
+def write_waves(folder, waves):
+    names = list(waves)
+    rows = np.column_stack([waves[name] for name in names])
+    path = Path(folder) / "waves.txt"
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, rows, fmt="%.10e")
+    return path
+
+
+class BitsOk(unittest.TestCase):
+    def test_counts_right_bits_and_catches_one_wrong(self):
+        # read of data 0b0101 at cycle 2: bits 0 and 2 go high 1.5 ns after the edge, bit 3 wrongly too
+        events = {0: [(edge(2) + 1.5e-9, VDD)], 2: [(edge(2) + 1.5e-9, VDD)], 3: [(edge(2) + 1.5e-9, VDD)]}
+        waves = macro_waves(5, events)
+        edges = measure.clock_edges(waves, VDD, 5)
+        self.assertEqual(measure.bits_ok(waves, [(2, 0, 0b0101)], edges, VDD), 3)
+        self.assertEqual(measure.bits_ok(waves, [(2, 0, 0b1101)], edges, VDD), 4)
+
+    def test_a_bit_halfway_counts_as_wrong(self):
+        events = {bit: [(edge(1) + 1e-9, 0.5 * VDD)] for bit in range(4)}
+        waves = macro_waves(4, events)
+        edges = measure.clock_edges(waves, VDD, 4)
+        self.assertEqual(measure.bits_ok(waves, [(1, 0, 0xF)], edges, VDD), 0)
+        self.assertEqual(measure.bits_ok(waves, [(1, 0, 0x0)], edges, VDD), 0)
+
+    def test_a_late_bit_is_wrong(self):
+        # it settles after the next rising edge
+        events = {bit: [(edge(2) + 0.02e-9, VDD)] for bit in range(4)}
+        waves = macro_waves(4, events)
+        edges = measure.clock_edges(waves, VDD, 4)
+        self.assertEqual(measure.bits_ok(waves, [(1, 0, 0xF)], edges, VDD), 0)
+
+
+    def test_words_read_back(self):
+        events = {0: [(edge(2) + 1.5e-9, VDD)], 3: [(edge(2) + 1.5e-9, VDD)]}
+        waves = macro_waves(5, events)
+        edges = measure.clock_edges(waves, VDD, 5)
+        self.assertEqual(measure.read_words(waves, [(2, 7, 0x9), (1, 6, 0x0)], edges, VDD), [(2, 7, 0x9, 0x9), (1, 6, 0x0, 0x0)])
+        self.assertEqual(measure.read_words(waves, [(3, 7, 0x1)], edges, VDD)[0][3], 0x9)
+
+
+class Access(unittest.TestCase):
+    def test_known_delay_both_orders(self):
+        events = {bit: [(edge(1) + 1.0e-9 + 0.1e-9 * bit, VDD), (edge(3) + 2.0e-9, 0.0)] for bit in range(4)}
+        waves = macro_waves(5, events)
+        edges = measure.clock_edges(waves, VDD, 5)
+        # the bit edge ramps over 50 ps, so half the supply is 25 ps after the step; the clock crosses 25 ps after its edge
+        self.assertAlmostEqual(measure.access_ns(waves, [(1, 0, 0xF), (3, 0, 0x0)], edges, VDD), 2.0, places=2)
+        self.assertAlmostEqual(measure.access_ns(waves, [(3, 0, 0x0), (1, 0, 0xF)], edges, VDD), 2.0, places=2)
+        self.assertAlmostEqual(measure.access_ns(waves, [(1, 0, 0xF)], edges, VDD), 1.3, places=2)
+
+    def test_wrong_direction_or_no_change_is_nan(self):
+        events = {bit: [(edge(1) + 1.0e-9, VDD)] for bit in range(4)}
+        waves = macro_waves(4, events)
+        edges = measure.clock_edges(waves, VDD, 4)
+        self.assertTrue(math.isnan(measure.access_ns(waves, [(1, 0, 0x0)], edges, VDD)))
+        self.assertTrue(math.isnan(measure.access_ns(waves, [(2, 0, 0xF)], edges, VDD)))
+
+
+class Energy(unittest.TestCase):
+    def test_constant_current_and_the_worst_cycle_in_both_orders(self):
+        waves = macro_waves(5, {})
+        time = waves["time"]
+        current = np.full_like(time, -1e-3)
+        current[(time >= edge(3)) & (time <= edge(4))] = -2e-3
+        waves["i(vdd)"] = current
+        edges = measure.clock_edges(waves, VDD, 5)
+        # 1 mA at 1.2 V for 5 ns is 6 pJ
+        self.assertAlmostEqual(measure.energy_pj(waves, [(1, 0, 0)], edges, VDD), 6.0, delta=0.05)
+        self.assertAlmostEqual(measure.energy_pj(waves, [(1, 0, 0), (3, 0, 0)], edges, VDD), 12.0, delta=0.1)
+        self.assertAlmostEqual(measure.energy_pj(waves, [(3, 0, 0), (1, 0, 0)], edges, VDD), 12.0, delta=0.1)
+
+    def test_sign_follows_the_source_convention(self):
+        waves = macro_waves(4, {})
+        waves["i(vdd)"] = np.full_like(waves["time"], 1e-3)
+        edges = measure.clock_edges(waves, VDD, 4)
+        self.assertLess(measure.energy_pj(waves, [(1, 0, 0)], edges, VDD), 0)
+
+
+class BitlineDifference(unittest.TestCase):
+    def test_difference_at_sense_enable_in_both_orders(self):
+        waves = macro_waves(5, {})
+        time = waves["time"]
+        sae = np.zeros_like(time)
+        for cycle in (1, 3):
+            sae = np.maximum(sae, ramp(time, edge(cycle) + 1.2e-9, 0, VDD) - ramp(time, edge(cycle) + 2.5e-9, 0, VDD))
+        extra = {"v(xdut.sae)": sae}
+        for column in range(16):
+            extra[f"v(xdut.bl{column})"] = np.full_like(time, VDD)
+            # a bitline falling at 100 mV/ns from each edge, columns 3 and 7 at twice that
+            slope = 0.2e9 if column in (3, 7) else 0.1e9
+            low = VDD - slope * ((time - PERIOD) % PERIOD)
+            extra[f"v(xdut.blb{column})"] = low
+        waves.update(extra)
+        edges = measure.clock_edges(waves, VDD, 5)
+        smallest, largest = measure.bl_diff_mv(waves, [(1, 3, 0xF), (3, 3, 0xF)], edges, VDD)
+        self.assertAlmostEqual(smallest, 122.5, delta=1.5)
+        self.assertAlmostEqual(largest, 245.0, delta=3.0)
+        smallest, largest = measure.bl_diff_mv(waves, [(3, 3, 0xF), (1, 3, 0xF)], edges, VDD)
+        self.assertAlmostEqual(smallest, 122.5, delta=1.5)
+
+    def test_no_sense_enable_fails(self):
+        waves = macro_waves(4, {}, {"v(xdut.sae)": None})
+        waves["v(xdut.sae)"] = np.zeros_like(waves["time"])
+        edges = measure.clock_edges(waves, VDD, 4)
+        with self.assertRaises(measure.MeasureError):
+            measure.bl_diff_mv(waves, [(1, 3, 0xF)], edges, VDD)
+
+
+class Calibration(unittest.TestCase):
+    def calibration_waves(self, trim_change_after_edge, done_edge=9):
+        waves = macro_waves(12, {})
+        time = waves["time"]
+        waves["v(rst_n)"] = ramp(time, edge(1) + 3.5e-9, 0, VDD)
+        waves["v(done)"] = ramp(time, edge(done_edge) + 2.6e-9, 0, VDD)
+        sae = np.zeros_like(time)
+        for cycle in range(12):
+            sae = np.maximum(sae, ramp(time, edge(cycle) + 1.0e-9, 0, VDD) - ramp(time, edge(cycle) + 2.5e-9, 0, VDD))
+        waves["v(sae)"] = sae
+        for bit in range(20):
+            waves[f"v(trim{bit})"] = np.zeros_like(time)
+        # bit 7 rises after the falling edge of cycle 4 and falls after that of cycle 6
+        waves["v(trim7)"] = ramp(time, edge(4) + trim_change_after_edge, 0, VDD) - ramp(time, edge(6) + trim_change_after_edge, 0, VDD)
+        return waves
+
+    def test_setup_from_the_last_trim_change(self):
+        # a change 2.6 ns after an edge settles 25 ps later at half the supply; SAE crosses 1.025 ns after the next edge
+        waves = self.calibration_waves(2.6e-9)
+        self.assertAlmostEqual(measure.trim_setup_ns(waves, VDD), 5.0 - 2.6 + 1.0, places=2)
+
+    def test_late_trim_is_caught(self):
+        waves = self.calibration_waves(5.6e-9)
+        self.assertAlmostEqual(measure.trim_setup_ns(waves, VDD), 0.4, places=2)
+
+    def test_cycles_from_release_to_done(self):
+        # released after edge 1, done after edge 9: edges 2 to 9 are eight
+        self.assertEqual(measure.calibration_cycles(self.calibration_waves(2.6e-9), VDD), 8)
+        self.assertEqual(measure.calibration_cycles(self.calibration_waves(2.6e-9, done_edge=4), VDD), 3)
+
+    def test_done_never_rising_is_nan(self):
+        waves = self.calibration_waves(2.6e-9)
+        waves["v(done)"] = np.zeros_like(waves["time"])
+        self.assertTrue(math.isnan(measure.calibration_cycles(waves, VDD)))
+
+
+class BadInput(unittest.TestCase):
+    def run_cli(self, folder, waves_text, expect_text):
+        Path(folder, "waves.txt").write_text(waves_text)
+        Path(folder, "x.expect").write_text(expect_text)
+        return subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "bits", "--waves", f"{folder}/waves.txt",
+                               "--expect", f"{folder}/x.expect", "--vdd", str(VDD)], capture_output=True, text=True)
+
+    def test_whole_run_through_the_command(self):
+        events = {0: [(edge(2) + 1.5e-9, VDD)]}
+        with tempfile.TemporaryDirectory() as folder:
+            write_waves(folder, macro_waves(4, events))
+            Path(folder, "x.expect").write_text("# period_ns 5.0 first_edge_ns 5.0 cycles 4\n2 0 1\n")
+            done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "bits", "--waves", f"{folder}/waves.txt",
+                                   "--expect", f"{folder}/x.expect", "--vdd", str(VDD)], capture_output=True, text=True)
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertIn("bits_ok = 4", done.stdout)
+
+    def test_missing_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "bits", "--waves", f"{folder}/none.txt",
+                                   "--expect", f"{folder}/none.expect", "--vdd", "1.2"], capture_output=True, text=True)
+            self.assertNotEqual(done.returncode, 0)
+            self.assertIn("none.txt", done.stderr)
+
+    def test_garbled_number(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = self.run_cli(folder, "time v(clk)\n0 0\n1e-9 x1.2\n2e-9 0\n", "# period_ns 5.0 cycles 1\n0 0 1\n")
+            self.assertNotEqual(done.returncode, 0)
+            self.assertIn("unreadable", done.stderr)
+
+    def test_short_row(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = self.run_cli(folder, "time v(clk) v(q0)\n0 0 0\n1e-9 1.2\n2e-9 0 0\n", "# period_ns 5.0 cycles 1\n0 0 1\n")
+            self.assertNotEqual(done.returncode, 0)
+
+    def test_garbled_expect(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_waves(folder, macro_waves(4, {}))
+            Path(folder, "x.expect").write_text("# period_ns 5.0 cycles 4\n2 zero 1\n")
+            done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "bits", "--waves", f"{folder}/waves.txt",
+                                   "--expect", f"{folder}/x.expect", "--vdd", str(VDD)], capture_output=True, text=True)
+            self.assertNotEqual(done.returncode, 0)
+            self.assertIn("unreadable line", done.stderr)
+
+    def test_too_few_edges(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_waves(folder, macro_waves(2, {}))
+            Path(folder, "x.expect").write_text("# period_ns 5.0 first_edge_ns 5.0 cycles 9\n1 0 1\n")
+            done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "bits", "--waves", f"{folder}/waves.txt",
+                                   "--expect", f"{folder}/x.expect", "--vdd", str(VDD)], capture_output=True, text=True)
+            self.assertNotEqual(done.returncode, 0)
+            self.assertIn("rising clock edges", done.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
