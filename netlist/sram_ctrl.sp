@@ -186,7 +186,7 @@ xprdb read cal_b VDD VDD sg13_lv_pmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.4
 * sense delay chain
 * SAE timing is set here, by chain_load and by the number of loaded stages. Keep the stage
 * count odd so that delayed follows the clock.
-.param chain_load=5f
+.param chain_load=0.5f
 xnd1 delay1 clock_b VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum stage, the load sets the delay
 xpd1 delay1 clock_b VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as n
 xcd1 delay1 VSS cparasitic c={chain_load}
@@ -205,24 +205,24 @@ xcd5 delay5 VSS cparasitic c={chain_load}
 xnd6 delay6 delay5 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as delay1
 xpd6 delay6 delay5 VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as delay1
 xcd6 delay6 VSS cparasitic c={chain_load}
-xnd7 delayed delay6 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the three gates that end the cycle
+xnd7 delayed delay6 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the SAE gate
 xpd7 delayed delay6 VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as n
 
-* wordline enable, clock and not delayed and not CAL
+* wordline enable, clock and not SAE and not CAL
+* A read ends its wordline when SAE fires. A write keeps it, and the driver, until the falling edge,
+* because the chain that times the read is too short for a write at sf.
 xnwa WLEN clock_b VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ keeps WLEN low through the low phase
-xnwb WLEN delayed VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ ends the wordline, about 15 fF
+xnwb WLEN SAE VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ ends the read wordline, about 15 fF
 xnwc WLEN CAL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
 xpwa wlen_s1 CAL VDD VDD sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.408p ps=5.48u pd=0.34u $ three in series, 0.8u equivalent into 15 fF
-xpwb wlen_s2 delayed wlen_s1 VDD sg13_lv_pmos w=2.40u l=0.13u as=0.408p ad=0.408p ps=0.34u pd=0.34u $ as a
+xpwb wlen_s2 SAE wlen_s1 VDD sg13_lv_pmos w=2.40u l=0.13u as=0.408p ad=0.408p ps=0.34u pd=0.34u $ as a
 xpwc WLEN clock_b wlen_s2 VDD sg13_lv_pmos w=2.40u l=0.13u as=0.408p ad=0.816p ps=0.34u pd=5.48u $ nearest the output because the clock arrives last
 
-* write enable, as WLEN but only in a write
+* write enable, clock and a write outside calibration
 xnea WEN clock_b VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 10 fF of write drivers
-xneb WEN delayed VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as a
 xnec WEN read VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-xpea wen_s1 read VDD VDD sg13_lv_pmos w=1.60u l=0.13u as=0.544p ad=0.272p ps=3.88u pd=0.34u $ three in series into 10 fF
-xpeb wen_s2 delayed wen_s1 VDD sg13_lv_pmos w=1.60u l=0.13u as=0.272p ad=0.272p ps=0.34u pd=0.34u $ as a
-xpec WEN clock_b wen_s2 VDD sg13_lv_pmos w=1.60u l=0.13u as=0.272p ad=0.544p ps=0.34u pd=3.88u $ as a, clock last
+xpea wen_s1 read VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.204p ps=3.08u pd=0.34u $ two in series into 10 fF
+xpec WEN clock_b wen_s1 VDD sg13_lv_pmos w=1.20u l=0.13u as=0.204p ad=0.408p ps=0.34u pd=3.08u $ as a, clock last
 
 * sense enable, clock and delayed and read
 * The latches reopen at the falling edge and read can rise just after it, so clock must

@@ -1,0 +1,87 @@
+"""Known-answer tests of the search in benches/trim.sp, run on an ideal stand-in of sram_sa."""
+
+import re
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "trim.sp"
+STAND_IN = ROOT / "tests" / "cases" / "sa_ideal.sp"
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+
+
+def run_bench(parameters=None, stand_in_text=None):
+    """Run the trim bench on the stand-in through ngspice and return its printed figures."""
+    model = stand_in_text if stand_in_text is not None else STAND_IN.read_text()
+    for name, value in (parameters or {}).items():
+        model, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", model, count=1)
+        if count != 1:
+            raise ValueError(f"the stand-in has no parameter {name}")
+
+    bench = BENCH.read_text().splitlines()
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "sa.sp").write_text(model)
+
+        # what signoff puts after the title: the supply and the kit's wire load, here ideal
+        deck = [bench[0], ".param vdd=1.2",
+                ".subckt cparasitic a b c=1f", "c1 a b {c}", ".ends cparasitic",
+                ".include sa.sp"] + bench[1:]
+        (Path(folder) / "run.sp").write_text("\n".join(deck) + "\n")
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=300)
+
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+class TrimBenchTest(unittest.TestCase):
+
+    def test_known_offset_and_step(self):
+        figures = run_bench()
+        self.assertAlmostEqual(figures["span_mv"], 60.0, delta=1.2)
+        self.assertAlmostEqual(figures["lsb_mv"], 4.0, delta=0.08)
+        self.assertAlmostEqual(figures["offset_mv"], 3.0, delta=0.1)
+        self.assertLess(figures["worst_step_lsb"], 0.05)
+        self.assertEqual(figures["trim4_favours_zero"], 1.0)
+
+    def test_span_is_the_smaller_side_in_both_orders(self):
+        for plus, minus in (("4m", "5m"), ("5m", "4m")):
+            with self.subTest(plus=plus, minus=minus):
+                figures = run_bench({"sa_step_plus": plus, "sa_step_minus": minus})
+                self.assertAlmostEqual(figures["span_mv"], 60.0, delta=1.2)
+                self.assertAlmostEqual(figures["lsb_mv"], 4.5, delta=0.09)
+
+    def test_short_top_bit_shows_as_a_step_error(self):
+        # bit 3 worth 7 units: the steps 7 to 8 and -8 to -7 are empty, one LSB short
+        figures = run_bench({"sa_weight3": "7"})
+        self.assertAlmostEqual(figures["lsb_mv"], 28 * 4.0 / 30, delta=0.07)
+        self.assertAlmostEqual(figures["worst_step_lsb"], 1.0, delta=0.05)
+
+    def test_swapped_sign_gives_a_negative_span(self):
+        figures = run_bench({"sa_sign": "-1"})
+        self.assertAlmostEqual(figures["span_mv"], -60.0, delta=1.2)
+        self.assertEqual(figures["trim4_favours_zero"], 0.0)
+
+    def test_offset_outside_the_search_prints_nothing(self):
+        figures = run_bench({"sa_offset": "150m"})
+        self.assertNotIn("span_mv", figures)
+        self.assertNotIn("lsb_mv", figures)
+
+    def test_garbled_stand_in_prints_nothing(self):
+        garbled = STAND_IN.read_text().replace(".ends sram_sa", "")
+        figures = run_bench(stand_in_text=garbled)
+        self.assertNotIn("span_mv", figures)
+
+    def test_missing_stand_in_prints_nothing(self):
+        figures = run_bench(stand_in_text="* nothing here\n")
+        self.assertNotIn("span_mv", figures)
+
+
+if __name__ == "__main__":
+    unittest.main()
