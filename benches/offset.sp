@@ -111,8 +111,8 @@ xcblb15 blb15 0 cparasitic c={cbitline}
 save v(vdd) v(clk) v(rst_n) v(done) v(sae) v(q0) v(q1) v(q2) v(q3)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9)
 + v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19)
-stop when time = 8n
-tran 20p 130n
+stop when time > 8n
+tran 1n 130n uic
 let supply = v(vdd)[length(v(vdd)) - 1]
 * the read common mode, VDD less half the design differential
 let common = supply - 0.05
@@ -136,7 +136,7 @@ while step lt 8
   alter vblb15 dc = blb[3]
   let pause = 13e-9 + 5e-9 * step
   delete all
-  stop when time = $&pause
+  stop when time > $&pause
   resume
   let q[0] = v(q0)[length(v(q0)) - 1]
   let q[1] = v(q1)[length(v(q1)) - 1]
@@ -160,7 +160,7 @@ alter vblb11 dc = supply
 alter vbl15 dc = supply
 alter vblb15 dc = supply
 delete all
-stop when time = 93n
+stop when time > 93n
 resume
 
 * trimmed, 7 steps over +-16 mV
@@ -181,7 +181,7 @@ while step lt 7
   alter vblb15 dc = blb[3]
   let pause = 98e-9 + 5e-9 * step
   delete all
-  stop when time = $&pause
+  stop when time > $&pause
   resume
   let q[0] = v(q0)[length(v(q0)) - 1]
   let q[1] = v(q1)[length(v(q1)) - 1]
