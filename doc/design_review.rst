@@ -95,3 +95,24 @@ yet and the item stands in ``signoff/pending``.
      - minor
      - Faults aim at short benches. The estimator will batch its evaluations.
      - pending: the planted faults and the estimator are not built yet
+
+A second review of the plan, also by reading only, found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - The calibration logic keeps its clock after DONE. About 27 registers clocked in every read
+       would add roughly 0.4 pJ to a read budget of 1.3 pJ, and the read bench cannot see it
+       because the co-simulated logic draws no supply current.
+     - serious
+     - ``rtl/sram_trim.sv`` gates the clock of its code and state registers once DONE is high, and
+       reset opens it again. The remaining energy of the routed logic is not yet added to the read
+       bench's figure.
+     - pending: read_energy_logic, until the logic's flow and cell netlist exist

@@ -44,6 +44,8 @@ module sram_trim (
       trial <= 4'b0;
       sign  <= 4'b0;
       for (int k = 0; k < 4; k++) magnitude[k] <= 4'b0;
+    end else if (done) begin
+      // idle, with the clock stopped by the gate
     end else if (!cal) begin
       cal <= 1'b1;
     end else if (trial == 4'b0) begin

@@ -1,0 +1,71 @@
+# mainarray-sram
+
+mainarray-sram is a 64-word by 4-bit 6T SRAM macro for a processor's register and scratch store, on
+IHP SG13G2 sg13_lv devices. It reads and writes in one cycle of a 200 MHz clock from 1.08 to 1.32 V
+and -20 to 105 C. At power-up its four latch sense amplifiers trim their own offsets, so that sense
+enable can fire on a small bitline differential. Everything is on transistors in ngspice except the
+calibration logic, which is SystemVerilog co-simulated through d_cosim and Verilator.
+
+```
+            AL[5:2]                16 wordlines
+ CLK ──► sram_ctrl ──WLEN──► sram_rowdec ──────► ┌───────────────────────┐
+  A,D,WE ──►│                                    │ sram_precharge (PCH_B)│
+  RST_N     │── PCH_B ─────────────────────────► ├───────────────────────┤
+            │                                    │ sram_array 16 x 16    │
+            │── SEL, SELB (from AL[1:0]) ─┐      │ (sram_cell, tied-off  │
+            │── WEN, DW ─────────────┐    │      │  dummy ring)          │
+            │── SAE, SAEQ_B, CAL ─┐  │    ▼      └──────────┬────────────┘
+            │                     │  │  sram_colmux x4 (4:1 TG, write drivers)
+            │                     ▼  ▼          │ DL, DLB
+            │              sram_sa x4 (latch, PMOS isolation, 5-bit trim) ──► Q[3:0]
+            │                  ▲ TRIM[4:0] x4        │ Q[3:0]
+ sram_trim (SystemVerilog, d_cosim) ◄─────────────────┘ ──► CAL, DONE
+```
+
+## Results
+
+RESULTS_TABLE
+
+Figures are from the schematic with estimated wire loads; the array is not drawn yet. The open
+items, with their best figures and reasons, are listed in `signoff/pending`.
+
+## Getting started
+
+The sign-off needs the tested command `signoff` (on this machine's PATH), ngspice 45 with
+`vlnggen`, Verilator, Python 3 with NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
+
+Each of these commands does its own set-up (`tools/setup` installs what is missing):
+
+    make demo     # write eight words and read them back at typical, and print what was read
+    make check    # build, run the project's tests, then signoff run on each configuration
+
+`make check` is what CI runs (`.ci/run`). The whole sign-off takes about 40 minutes on 8 cores.
+
+## Interface
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | clock, 200 MHz; a cycle starts at the rising edge |
+| A[5:0] | in | word address, stable from 0.5 ns before to 0.3 ns after the rising edge |
+| D[3:0] | in | write data, same timing as A |
+| WE | in | write enable, same timing as A |
+| RST_N | in | asynchronous reset of the calibration logic, low over at least two rising edges |
+| Q[3:0] | out | read data, valid before the next rising edge; kept through writes |
+| DONE | out | high once the sense amplifiers are trimmed, within 10 cycles of the release of RST_N |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+Word w sits in row w / 4, and bit k of it in column 4k + (w mod 4). Reads and writes may start once
+DONE is high.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| netlist/ | one hand-written subcircuit a block; `sram_array.sp` is written by `gen_array.py` |
+| rtl/ | the calibration logic and its d_cosim top |
+| benches/ | ngspice decks, the stimulus generator and the waveform measurements |
+| signoff/ | the sign-off configuration, its locked limits and the open items |
+| tests/ | unit tests of the measurements, the generators and the trim bench's search |
+| doc/ | the design review table and notes on design failures |
