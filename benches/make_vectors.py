@@ -9,8 +9,8 @@ from pathlib import Path
 PERIOD_NS = 5.0
 FIRST_EDGE_NS = 5.0
 CHANGE_NS = 3.5          # inputs move 1 ns after the falling edge, for the next rising edge
-RESET_EDGES = 3          # RST_N is held low over this many rising edges
-FIRST_OPERATION = 13     # cycle of the first access; calibration ends about 8 cycles after the release
+RESET_EDGES = 2          # RST_N is held low over this many rising edges
+FIRST_OPERATION = 11     # cycle of the first access; DONE rises about 8 cycles after the release
 ROWS = COLUMNS = 16
 WORDS = 64
 COLUMNS_PER_BIT = 4

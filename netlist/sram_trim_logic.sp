@@ -45,9 +45,9 @@ xb_trim0 trim0_g TRIM0 VDD VSS sram_logic_driver
 .ends sram_trim_logic
 
 .subckt sram_logic_driver A Y VDD VSS
-xn1 mid A VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp1 mid A VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xn2 Y mid VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xp2 Y mid VDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn1 mid A VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a small cell's input stage
+xp1 mid A VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as n
+xn2 Y mid VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ about 5 fF of wire and gates a pin
+xp2 Y mid VDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as n
 xw mid VSS cparasitic c=1f
 .ends sram_logic_driver
