@@ -104,6 +104,9 @@ xcblb13 blb13 0 cparasitic c={cbitline}
 xcblb14 blb14 0 cparasitic c={cbitline}
 xcblb15 blb15 0 cparasitic c={cbitline}
 
+* The tighter tolerance keeps the step from collapsing when a latch fires under mismatch.
+.options reltol=1e-4
+
 * Each search step sets the differential 0.5 ns after a falling edge, and reads Q one cycle later.
 * Cycles 1 to 8 search the untrimmed offset with RST_N low. RST_N is released at 48 ns, calibration
 * ends at about 88 ns, and cycles 18 to 24 search the trimmed offset.

@@ -70,7 +70,8 @@ yet and the item stands in ``signoff/pending``.
      - serious
      - A two-flop reset synchroniser with asynchronous assert in ``rtl/sram_trim.sv``. Benches hold
        RST_N low over at least two rising edges.
-     - pending: the logic bench and the flow (fsm rows) are not built yet
+     - ``fsm`` (fsm_bench, fsm_reset): ``tb/sram_trim_tb.sv`` releases RST_N close to both
+       clock edges; the flow's timing rows (fsm_setup_slack, fsm_hold_slack) are pending
    * - R9
      - With WE high during calibration the write driver fights the held precharge.
      - minor
@@ -80,7 +81,10 @@ yet and the item stands in ``signoff/pending``.
      - Calibration compares at VDD while a read fires below it, so a large correction is off at the
        read common mode.
      - minor
-     - The offset deck measures the residual at VDD less 50 mV.
+     - The offset deck measures the residual at VDD less 50 mV. A copy of it that searched at both
+       common modes (tt, samples 1 to 3) found the two residuals within 1.5 mV of each other, once
+       the trim's memory of earlier decisions was removed (design note "The trimmed offset was larger
+       than the trim step").
      - ``offset``
    * - R11
      - The first read after calibration may return what Q already holds, so no access edge is

@@ -20,14 +20,14 @@ xwsenseb sense_b VSS cparasitic c=1.5f
 * cycle from the charge that each code change injects through the leg gates.
 xpref bias VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reference, about 2 uA, long for matching
 xnbias bias bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ diode, same current density as a unit leg
-xpboost0 bias cal_b VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref, one of eight
-xpboost1 bias cal_b VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost2 bias cal_b VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost3 bias cal_b VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost4 bias cal_b VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost5 bias cal_b VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost6 bias cal_b VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost7 bias cal_b VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
+xpboost0 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref, one of eight
+xpboost1 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
+xpboost2 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
+xpboost3 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
+xpboost4 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
+xpboost5 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
+xpboost6 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
+xpboost7 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
 xnboost0 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias, one of eight
 xnboost1 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
 xnboost2 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
@@ -36,6 +36,7 @@ xnboost4 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28
 xnboost5 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
 xnboost6 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
 xnboost7 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
+xpbsw bias cal_b boost_p VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ on the drain side of the copies, so that no copy's gate moves when CAL falls
 xnbsw bias CAL boost VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ on the drain side, so its small drop leaves the current alone
 xncal cal_b CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum size
 xpcal cal_b CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
@@ -50,56 +51,63 @@ xpjz sense sae_b sink_zero VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p p
 xprz sink_zero SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds the shared node near VDD, its drop is linear in the code
 xcsz VSS sink_zero VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slows the shared node in the gap between the two switches
 xnkz sink_zero VDD legs_zero VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, keeps the leg drains still while the latch node swings
-xlz0_0 legs_zero bias source_zero0 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz1_0 legs_zero bias source_zero1 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz1_1 legs_zero bias source_zero1 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz2_0 legs_zero bias source_zero2 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz2_1 legs_zero bias source_zero2 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz2_2 legs_zero bias source_zero2 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz2_3 legs_zero bias source_zero2 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_0 legs_zero bias source_zero3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_1 legs_zero bias source_zero3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_2 legs_zero bias source_zero3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_3 legs_zero bias source_zero3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_4 legs_zero bias source_zero3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_5 legs_zero bias source_zero3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_6 legs_zero bias source_zero3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_7 legs_zero bias source_zero3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlzh_0 legs_zero bias half_zero VSS sg13_lv_nmos w=0.15u l=2u as=0.029p ad=0.029p ps=0.53u pd=0.53u $ half leg, two units in series
-xlzh_1 half_zero bias source_zero_half VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ half leg, two units in series
-xsz0 source_zero0 en_zero0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ width follows the leg count, so every unit sees the same drop
-xsz1 source_zero1 en_zero1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ width follows the leg count, so every unit sees the same drop
-xsz2 source_zero2 en_zero2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ width follows the leg count, so every unit sees the same drop
-xsz3 source_zero3 en_zero3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ width follows the leg count, so every unit sees the same drop
-xszh source_zero_half en_zero_half VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half the unit switch for the half leg
+xlz0_0 drain_zero0 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz1_0 drain_zero1 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz1_1 drain_zero1 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz2_0 drain_zero2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz2_1 drain_zero2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz2_2 drain_zero2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz2_3 drain_zero2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz3_0 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz3_1 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz3_2 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz3_3 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz3_4 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz3_5 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz3_6 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz3_7 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlzh_0 drain_zero_half bias half_zero VSS sg13_lv_nmos w=0.15u l=2u as=0.029p ad=0.029p ps=0.53u pd=0.53u $ half leg, two units in series
+xlzh_1 half_zero bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ half leg, two units in series
+xsz0 legs_zero en_zero0 drain_zero0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xsz1 legs_zero en_zero1 drain_zero1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xsz2 legs_zero en_zero2 drain_zero2 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xsz3 legs_zero en_zero3 drain_zero3 VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xszh legs_zero en_zero_half drain_zero_half VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ on the drain side, as the unit switches
 
 * legs on sense_b, favour Q = 1
 xpjo sense_b sae_b sink_one VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ mirror of xpjz
 xpro sink_one SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ mirror of xprz
 xcso VSS sink_one VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of xcsz
 xnko sink_one VDD legs_one VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of xnkz
-xlo0_0 legs_one bias source_one0 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo1_0 legs_one bias source_one1 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo1_1 legs_one bias source_one1 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo2_0 legs_one bias source_one2 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo2_1 legs_one bias source_one2 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo2_2 legs_one bias source_one2 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo2_3 legs_one bias source_one2 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_0 legs_one bias source_one3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_1 legs_one bias source_one3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_2 legs_one bias source_one3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_3 legs_one bias source_one3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_4 legs_one bias source_one3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_5 legs_one bias source_one3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_6 legs_one bias source_one3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_7 legs_one bias source_one3 VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xloh_0 legs_one bias half_one VSS sg13_lv_nmos w=0.15u l=2u as=0.029p ad=0.029p ps=0.53u pd=0.53u $ half leg, two units in series
-xloh_1 half_one bias source_one_half VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ half leg, two units in series
-xso0 source_one0 en_one0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ width follows the leg count, so every unit sees the same drop
-xso1 source_one1 en_one1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ width follows the leg count, so every unit sees the same drop
-xso2 source_one2 en_one2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ width follows the leg count, so every unit sees the same drop
-xso3 source_one3 en_one3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ width follows the leg count, so every unit sees the same drop
-xsoh source_one_half en_one_half VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half the unit switch for the half leg
+xlo0_0 drain_one0 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo1_0 drain_one1 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo1_1 drain_one1 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo2_0 drain_one2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo2_1 drain_one2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo2_2 drain_one2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo2_3 drain_one2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo3_0 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo3_1 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo3_2 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo3_3 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo3_4 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo3_5 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo3_6 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo3_7 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xloh_0 drain_one_half bias half_one VSS sg13_lv_nmos w=0.15u l=2u as=0.029p ad=0.029p ps=0.53u pd=0.53u $ half leg, two units in series
+xloh_1 half_one bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ half leg, two units in series
+xso0 legs_one en_one0 drain_one0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xso1 legs_one en_one1 drain_one1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xso2 legs_one en_one2 drain_one2 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xso3 legs_one en_one3 drain_one3 VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xsoh legs_one en_one_half drain_one_half VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ on the drain side, as the unit switches
+
+
+* balance legs
+* One weak sink on each side, always on, so that the shared leg node of either side settles to the same
+* voltage in each precharge half cycle, whatever the code and the earlier decisions.
+xlzb legs_zero bias VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about a quarter of a unit, one device so that no internal node slows the time step
+xlob legs_one bias VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ mirror of xlzb
 
 * code inputs
 xnside trim_b4 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum size
@@ -179,22 +187,36 @@ xndo out_b out_d VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xpdo out_b out_d VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ delay stage
 xnra reset sense VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate on the latch node
 xnrb reset out_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate enable
-xpra rs out_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.102p ps=1.88u pd=0.94u $ gate enable
+xpra rs out_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.102p ps=1.88u pd=0.94u $ gate enable, so that the pull-up draws no current through xnrb during the dip
 xprb reset sense rs VDD sg13_lv_pmos w=0.6u l=0.13u as=0.102p ad=0.204p ps=0.94u pd=1.88u $ the series pull-up keeps the threshold low, under the common-mode dip
+xprk rs VSS VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper, returns rs to VDD in every precharge half cycle
 xnsa set sense_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ mirror of xnra
 xnsb set out_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate enable
-xpsa ss out_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.102p ps=1.88u pd=0.94u $ gate enable
+xpsa ss out_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.102p ps=1.88u pd=0.94u $ mirror of xpra
 xpsb set sense_b ss VDD sg13_lv_pmos w=0.6u l=0.13u as=0.102p ad=0.204p ps=0.94u pd=1.88u $ mirror of xprb
+xpsk ss VSS VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ mirror of xprk
+
+* set and reset buffers
+* The latch's inputs load set and reset differently in its two states, and the difference reached the
+* latch nodes through xnra and xprb before they had split, as a memory of the last result.
+xnrb1 reset_b reset VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one small load on reset, the same in both states
+xprb1 reset_b reset VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as n
+xnrb2 reset_buf reset_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the latch input
+xprb2 reset_buf reset_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as n
+xnsb1 set_b set VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ mirror of xnrb1
+xpsb1 set_b set VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror of xprb1
+xnsb2 set_buf set_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror of xnrb2
+xpsb2 set_buf set_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ mirror of xprb2
 
 * output latch, NOR pair
-xnqa hold_q reset VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ sized with the output driver load
+xnqa hold_q reset_buf VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ sized with the output driver load
 xnqb hold_q hold_qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ feedback, minimum
 xpqa hq hold_qb VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.153p ps=2.48u pd=1.24u $ series pull-up, twice the NMOS
-xpqb hold_q reset hq VDD sg13_lv_pmos w=0.9u l=0.13u as=0.153p ad=0.306p ps=1.24u pd=2.48u $ series pull-up, twice the NMOS
-xnqba hold_qb set VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ sized with the output driver load
+xpqb hold_q reset_buf hq VDD sg13_lv_pmos w=0.9u l=0.13u as=0.153p ad=0.306p ps=1.24u pd=2.48u $ series pull-up, twice the NMOS
+xnqba hold_qb set_buf VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ sized with the output driver load
 xnqbb hold_qb hold_q VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ feedback, minimum
 xpqba hqb hold_q VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.153p ps=2.48u pd=1.24u $ series pull-up, twice the NMOS
-xpqbb hold_qb set hqb VDD sg13_lv_pmos w=0.9u l=0.13u as=0.153p ad=0.306p ps=1.24u pd=2.48u $ series pull-up, twice the NMOS
+xpqbb hold_qb set_buf hqb VDD sg13_lv_pmos w=0.9u l=0.13u as=0.153p ad=0.306p ps=1.24u pd=2.48u $ series pull-up, twice the NMOS
 
 * output driver
 xnq Q hold_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 12 fF of load in about 50 ps

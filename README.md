@@ -24,7 +24,26 @@ calibration logic, which is SystemVerilog co-simulated through d_cosim and Veril
 
 ## Results
 
-RESULTS_TABLE
+Figures from one `signoff run signoff/sram64x4.toml` of this version on 2026-12-25, each the worst
+over the row's corners and mismatch samples. `make check` runs the same sign-off.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| function_tt | 32 bits read back | 32 | tt |
+| checkerboard | 256 bits, 140 cycles at 200 MHz | 256 at every corner | all five corners |
+| read_mismatch | 8 bits, five seeds a corner | 8 in all 25 runs | all five corners |
+| read_access | at most 4.0 ns | 1.47 ns (1.52 ns with mismatch) | ss |
+| read_energy | at most 1.5 pJ | 1.487 pJ | tt |
+| offset_trimmed | at most 5 mV, 20 seeds a corner | 3.625 mV over 100 runs | tt, sample 1 |
+| offset_untrimmed | reported | 3.25 to 21.75 mV | 100 runs |
+| trim_span | at least 50 mV | 60.4 mV | ss |
+| hold_leakage | at most 1 uA | 0.671 uA | ff, 105 C |
+| trim_setup (project) | at least 1 ns | 2.66 ns | ff, sample 4 |
+| calibration_cycles (project) | at most 10 | 8 | every run |
+| fsm_bench, fsm_reset | 0 | 0 and 0 | Icarus |
+
+The read energy row is judged without mismatch. With mismatch, each amplifier's trim code draws a
+static current through its legs, and the five samples at tt read 1.50 to 1.55 pJ.
 
 Figures are from the schematic with estimated wire loads; the array is not drawn yet. The open
 items, with their best figures and reasons, are listed in `signoff/pending`.
@@ -32,7 +51,7 @@ items, with their best figures and reasons, are listed in `signoff/pending`.
 ## Getting started
 
 The sign-off needs the tested command `signoff` (on this machine's PATH), ngspice 45 with
-`vlnggen`, Verilator, Python 3 with NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last
+`vlnggen`, Verilator, Icarus Verilog, Python 3 with NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
@@ -41,7 +60,7 @@ Each of these commands does its own set-up (`tools/setup` installs what is missi
     make demo     # write eight words and read them back at typical, and print what was read
     make check    # build, run the project's tests, then signoff run on each configuration
 
-`make check` is what CI runs (`.ci/run`). The whole sign-off takes about 40 minutes on 8 cores.
+`make check` is what CI runs (`.ci/run`). The whole sign-off takes about 70 minutes on 8 cores.
 
 ## Interface
 
