@@ -17,7 +17,9 @@ xwsenseb sense_b VSS cparasitic c=1.5f
 
 * trim bias
 * While CAL is high, eight more references and diodes are switched in, so that the bias recovers within a
-* cycle from the charge that each code change injects through the leg gates.
+* cycle from the charge that each code change injects through the leg gates. Both sets of copies are
+* switched at their drains: a copy's gate that moved when CAL fell kicked the bias up by 160 mV, and it
+* took 40 ns to settle, so the first reads after DONE saw a stronger trim than calibration had.
 xpref bias VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reference, about 2 uA, long for matching
 xnbias bias bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ diode, same current density as a unit leg
 xpboost0 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref, one of eight
@@ -43,8 +45,10 @@ xpcal cal_b CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 
 * trim legs
 * Each leg is a current sink of about 2 uA. An enabled leg runs all the time, from VDD while SAE is low and
-* from its latch node while SAE is high, so only a current steps in when the latch fires. A switched gate or
-* source would inject many times the charge of one step. The latch node sees a single drain.
+* from its latch node while SAE is high, so only a current steps in when the latch fires. A switched gate
+* would inject many times the charge of one step. The latch node sees a single drain. The enable switches
+* sit at the leg drains: a switch at the source left the disabled legs' sources floating, charged by the
+* last decisions, and they drew a leftover current at the next SAE.
 
 * legs on sense, favour Q = 0
 xpjz sense sae_b sink_zero VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ passes the high start of the node, where the decision is made
@@ -101,7 +105,6 @@ xso1 legs_one en_one1 drain_one1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.
 xso2 legs_one en_one2 drain_one2 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
 xso3 legs_one en_one3 drain_one3 VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
 xsoh legs_one en_one_half drain_one_half VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ on the drain side, as the unit switches
-
 
 * balance legs
 * One weak sink on each side, always on, so that the shared leg node of either side settles to the same
@@ -178,7 +181,8 @@ xpdoh en_one_half en_one_half_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad
 
 * output set and reset, open only while SAE is high
 * They open two stages after SAE. A gate that switched during the common-mode dip would kick the latch
-* nodes through the output latch, whose load depends on the last result, and leave a memory of it.
+* nodes before they split. The keepers hold the node between each pair of pull-ups at VDD: left floating,
+* it was charged by the last result, and that memory decided near-balanced inputs.
 xnsi sae_b SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fast, it opens the trim switches with SAE
 xpsi sae_b SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fast, it opens the trim switches with SAE
 xndl out_d sae_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ delay stage

@@ -24,8 +24,9 @@ calibration logic, which is SystemVerilog co-simulated through d_cosim and Veril
 
 ## Results
 
-Figures from one `signoff run signoff/sram64x4.toml` of this version on 2026-12-25, each the worst
-over the row's corners and mismatch samples. `make check` runs the same sign-off.
+Figures from `signoff run signoff/sram64x4.toml` in `.ci/run` on a clean clone of commit 481afe8,
+2026-12-25 (a run in the working tree the same day gave the same figures), each the worst over the
+row's corners and mismatch samples. `make check` runs the same sign-off.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -43,7 +44,7 @@ over the row's corners and mismatch samples. `make check` runs the same sign-off
 | fsm_bench, fsm_reset | 0 | 0 and 0 | Icarus |
 
 The read energy row is judged without mismatch. With mismatch, each amplifier's trim code draws a
-static current through its legs, and the five samples at tt read 1.50 to 1.55 pJ.
+static current through its legs, and the five samples at tt read 1.50 to 1.55 pJ in the same run.
 
 Figures are from the schematic with estimated wire loads; the array is not drawn yet. The open
 items, with their best figures and reasons, are listed in `signoff/pending`.
