@@ -7,9 +7,9 @@ VECTORS := $(BUILD)/vectors/function.vec $(BUILD)/vectors/checkerboard.vec $(BUI
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup demo test signoff check clean
+.PHONY: all setup demo test signoff check crossings clean
 
-all: $(LIBRARY) netlist/sram_array.sp $(VECTORS)
+all: $(LIBRARY) netlist/sram_array.sp netlist/sram_trim_logic.sp $(VECTORS)
 
 setup:
 	tools/setup
@@ -21,9 +21,15 @@ $(LIBRARY): rtl/sram_trim.sv rtl/sram_trim_cosim.v
 	cd $(BUILD)/verilator && ngspice vlnggen ../../rtl/sram_trim.sv ../../rtl/sram_trim_cosim.v > vlnggen.log 2>&1 \
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f $@
+	@# the output nodes of netlist/sram_trim_logic.sp rely on this port order
+	grep -o 'out_[a-z]*' $(BUILD)/verilator/sram_trim_cosim_obj_dir/outputs.h | paste -sd ' ' | grep -qx 'out_high out_low' \
+		|| { rm -f $@; echo "vlnggen joined the outputs of sram_trim_cosim in another order"; exit 1; }
 
 netlist/sram_array.sp: netlist/gen_array.py netlist/sram_cell.sp
 	$(PYTHON) netlist/gen_array.py
+
+netlist/sram_trim_logic.sp: netlist/gen_trim_logic.py
+	$(PYTHON) netlist/gen_trim_logic.py
 
 $(VECTORS) &: benches/make_vectors.py
 	mkdir -p $(BUILD)
@@ -39,9 +45,18 @@ test: all
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 signoff: all
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: setup test signoff
+
+# crossings of the specification's ranges, outside CI; doc/notes/crossings.md records their figures
+CROSSINGS := signoff/crossings/sram64x4_crossings.toml
+crossings: all
+	signoff sim $(CROSSINGS) read trim leak bias --corner ss_cold,ff_low_hot,ss_bcs,ff_wcs --samples 0 --out $(BUILD)/crossings/corners
+	signoff sim $(CROSSINGS) offset --corner tt_low --samples 5 --at read_vdd=1.32 --out $(BUILD)/crossings/supply_up
+	signoff sim $(CROSSINGS) offset --corner tt_high --samples 5 --at read_vdd=1.08 --out $(BUILD)/crossings/supply_down
 
 clean:
 	rm -rf $(BUILD)

@@ -4,7 +4,8 @@
 vdd vdd 0 {vdd}
 
 * clock and inputs through 1 kOhm, 50 ps edges
-vclk clk_source 0 pulse(0 {vdd} 5n 50p 50p 2.45n 5n)
+* The clock starts at 45 ns, so that the trim bias has settled before calibration.
+vclk clk_source 0 pulse(0 {vdd} 45n 50p 50p 2.45n 5n)
 rclk clk_source clk 1k
 adrive [rst_n_d we_d a5_d a4_d a3_d a2_d a1_d a0_d d3_d d2_d d1_d d0_d]
 + [rst_n_s we_s a5_s a4_s a3_s a2_s a1_s a0_s d3_s d2_s d1_s d0_s] driver

@@ -7,8 +7,9 @@ import sys
 from pathlib import Path
 
 PERIOD_NS = 5.0
-FIRST_EDGE_NS = 5.0
-CHANGE_NS = 3.5          # inputs move 1 ns after the falling edge, for the next rising edge
+FIRST_EDGE_NS = 45.0     # the trim bias settles in the first 45 ns after power-up, with RST_N low
+CHANGE_NS = 2.5          # inputs move with the falling edge, for the next rising edge
+RELEASE_NS = 3.5         # RST_N rises 1 ns after a falling edge, clear of the synchroniser's clock edge
 RESET_EDGES = 2          # RST_N is held low over this many rising edges
 FIRST_OPERATION = 11     # cycle of the first access; DONE rises about 8 cycles after the release
 ROWS = COLUMNS = 16
@@ -60,7 +61,7 @@ def vector_lines(sequence):
         bits = [rst_n, we] + [(word >> i) & 1 for i in range(5, -1, -1)] + [(value >> i) & 1 for i in range(3, -1, -1)]
         return f"{time_ns:.3f}e-9 " + " ".join(f"{bit}s" for bit in bits)
 
-    lines = [line(0.0, 0, 0, 0, 0), line(edge_ns(RESET_EDGES - 1) + CHANGE_NS, 1, 0, 0, 0)]
+    lines = [line(0.0, 0, 0, 0, 0), line(edge_ns(RESET_EDGES - 1) + RELEASE_NS, 1, 0, 0, 0)]
     for index, (kind, word, value, _) in enumerate(sequence):
         cycle = FIRST_OPERATION + index
         lines.append(line(edge_ns(cycle) + CHANGE_NS - PERIOD_NS, 1, int(kind == "write"), word, value if kind == "write" else 0))

@@ -148,15 +148,52 @@ def bl_diff_mv(waves, reads, edges, vdd, bits=4, columns_per_bit=4):
     return min(found), max(found)
 
 
-def trim_setup_ns(waves, vdd, bits=20):
-    """Shortest time from the last change of any TRIM bit to a rising SAE."""
+def wordline_at_sense_mv(waves, reads, edges, vdd):
+    """Highest voltage of the read row's wordline where SAE crosses half the supply, so a read that is still
+    discharging its bitlines when it decides shows."""
+    time, sae, worst = wave(waves, "time"), wave(waves, "v(xdut.sae)"), -math.inf
+    for cycle, word, _ in reads:
+        fires = [moment for moment in crossings(time, sae, vdd / 2) if edges[cycle] < moment < edges[cycle + 1]]
+        if not fires:
+            raise MeasureError(f"SAE does not fire in cycle {cycle}")
+        wordline = wave(waves, f"v(xdut.wl{word >> 2})")
+        worst = max(worst, value_at(time, wordline, fires[0]) * 1e3)
+    return worst
+
+
+def bl_swing_mv(waves, reads, edges, columns=16):
+    """Largest drop of any bitline within a read cycle, from its level at the rising edge to its lowest point."""
+    time, worst = wave(waves, "time"), 0.0
+    for cycle, _, _ in reads:
+        inside = (time >= edges[cycle]) & (time <= edges[cycle + 1])
+        if inside.sum() < 2:
+            raise MeasureError(f"cycle {cycle} has no samples")
+        for column in range(columns):
+            for name in (f"v(xdut.bl{column})", f"v(xdut.blb{column})"):
+                signal = wave(waves, name)
+                start = value_at(time, signal, edges[cycle])
+                worst = max(worst, (start - float(signal[inside].min())) * 1e3)
+    return worst
+
+
+def enable_names(amplifiers=4):
+    """Leg enables of the sense amplifiers as the offset deck names them."""
+    names = []
+    for amplifier in range(amplifiers):
+        for side in ("zero", "one"):
+            names += [f"v(en_{side}{amplifier}_{bit})" for bit in range(4)] + [f"v(en_{side}{amplifier}_half)"]
+    return names
+
+
+def trim_setup_ns(waves, vdd, names=None):
+    """Shortest time from the last change of any leg enable to a rising SAE."""
     time = wave(waves, "time")
     fires = crossings(time, wave(waves, "v(sae)"), vdd / 2)
     if not len(fires):
         raise MeasureError("SAE never fires")
     changes = []
-    for bit in range(bits):
-        signal = wave(waves, f"v(trim{bit})")
+    for name in names or enable_names():
+        signal = wave(waves, name)
         changes += list(crossings(time, signal, vdd / 2)) + list(crossings(time, signal, vdd / 2, rising=False))
     changes = np.array(sorted(changes))
     worst = math.inf
@@ -216,6 +253,8 @@ def main(argv=None):
             smallest, largest = bl_diff_mv(waves, reads, edges, options.vdd)
             print(f"bl_diff_mv = {smallest:.2f}")
             print(f"bl_diff_max_mv = {largest:.2f}")
+            print(f"bl_swing_mv = {bl_swing_mv(waves, reads, edges):.2f}")
+            print(f"wl_at_sae_mv = {wordline_at_sense_mv(waves, reads, edges, options.vdd):.2f}")
     except MeasureError as error:
         sys.exit(f"measure.py: {error}")
 

@@ -7,7 +7,7 @@ sram64x4 offset: four amplifiers through the mux, untrimmed, then calibrated fro
 vdd vdd 0 {vdd}
 
 * clock and inputs through 1 kOhm; address 3 selects column 3 of each bit
-vclk clk_source 0 pulse(0 {vdd} 5n 50p 50p 2.45n 5n)
+vclk clk_source 0 pulse(0 {vdd} 15n 50p 50p 2.45n 5n)
 rclk clk_source clk 1k
 vhigh high 0 {vdd}
 vlow low 0 0
@@ -52,12 +52,20 @@ xmux0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 
 xmux1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 dw1 wen dl1 dlb1 vdd 0 sram_colmux
 xmux2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 dw2 wen dl2 dlb2 vdd 0 sram_colmux
 xmux3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 dw3 wen dl3 dlb3 vdd 0 sram_colmux
-xsa0 dl0 dlb0 sae saeq_b cal trim0 trim1 trim2 trim3 trim4 q0 vdd 0 sram_sa
-xsa1 dl1 dlb1 sae saeq_b cal trim5 trim6 trim7 trim8 trim9 q1 vdd 0 sram_sa
-xsa2 dl2 dlb2 sae saeq_b cal trim10 trim11 trim12 trim13 trim14 q2 vdd 0 sram_sa
-xsa3 dl3 dlb3 sae saeq_b cal trim15 trim16 trim17 trim18 trim19 q3 vdd 0 sram_sa
+xbias trim_bias vdd 0 sram_trim_bias
+xsa0 dl0 dlb0 sae saeq_b trim_bias en_zero0_0 en_zero0_1 en_zero0_2 en_zero0_3 en_zero0_half en_one0_0 en_one0_1 en_one0_2 en_one0_3 en_one0_half
++ q0 vdd 0 sram_sa
+xsa1 dl1 dlb1 sae saeq_b trim_bias en_zero1_0 en_zero1_1 en_zero1_2 en_zero1_3 en_zero1_half en_one1_0 en_one1_1 en_one1_2 en_one1_3 en_one1_half
++ q1 vdd 0 sram_sa
+xsa2 dl2 dlb2 sae saeq_b trim_bias en_zero2_0 en_zero2_1 en_zero2_2 en_zero2_3 en_zero2_half en_one2_0 en_one2_1 en_one2_2 en_one2_3 en_one2_half
++ q2 vdd 0 sram_sa
+xsa3 dl3 dlb3 sae saeq_b trim_bias en_zero3_0 en_zero3_1 en_zero3_2 en_zero3_3 en_zero3_half en_one3_0 en_one3_1 en_one3_2 en_one3_3 en_one3_half
++ q3 vdd 0 sram_sa
 xtrim clk rst_n q0 q1 q2 q3 cal done
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19
++ en_zero0_0 en_zero0_1 en_zero0_2 en_zero0_3 en_zero0_half en_one0_0 en_one0_1 en_one0_2 en_one0_3 en_one0_half
++ en_zero1_0 en_zero1_1 en_zero1_2 en_zero1_3 en_zero1_half en_one1_0 en_one1_1 en_one1_2 en_one1_3 en_one1_half
++ en_zero2_0 en_zero2_1 en_zero2_2 en_zero2_3 en_zero2_half en_one2_0 en_one2_1 en_one2_2 en_one2_3 en_one2_half
++ en_zero3_0 en_zero3_1 en_zero3_2 en_zero3_3 en_zero3_half en_one3_0 en_one3_1 en_one3_2 en_one3_3 en_one3_half
 + vdd 0 sram_trim_logic
 
 * loads: row decoder inputs, bitlines, outputs
@@ -104,28 +112,42 @@ xcblb13 blb13 0 cparasitic c={cbitline}
 xcblb14 blb14 0 cparasitic c={cbitline}
 xcblb15 blb15 0 cparasitic c={cbitline}
 
-* The tighter tolerance keeps the step from collapsing when a latch fires under mismatch.
-.options reltol=1e-4
+* A tolerance of 2e-4 keeps the searched offsets within 0.5 mV of a run at 1e-4, and KLU is faster on
+* this deck. The default tolerance moved them by up to 5 mV.
+.options reltol=2e-4 klu
+
+* Supply of the trimmed search. A crossing run sets it apart from vdd, and the deck then moves the
+* supply after calibration and waits eight cycles for the trim bias before it searches again.
+.param read_vdd={vdd}
+.csparam read_supply={read_vdd}
+.csparam calibration_supply={vdd}
 
 * Each search step sets the differential 0.5 ns after a falling edge, and reads Q one cycle later.
-* Cycles 1 to 8 search the untrimmed offset with RST_N low. RST_N is released at 48 ns, calibration
-* ends at about 88 ns, and cycles 18 to 24 search the trimmed offset.
+* The clock starts at 15 ns, after the trim bias has mostly settled. Cycles 1 to 6 search the
+* untrimmed offset with RST_N low. RST_N is released at 48 ns, calibration ends at about 88 ns, and
+* cycles 17 to 22 search the trimmed offset.
 .control
 save v(vdd) v(clk) v(rst_n) v(done) v(sae) v(q0) v(q1) v(q2) v(q3)
-+ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9)
-+ v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19)
-stop when time > 8n
-tran 1n 130n uic
++ v(en_zero0_0) v(en_zero0_1) v(en_zero0_2) v(en_zero0_3) v(en_zero0_half) v(en_one0_0) v(en_one0_1) v(en_one0_2) v(en_one0_3) v(en_one0_half)
++ v(en_zero1_0) v(en_zero1_1) v(en_zero1_2) v(en_zero1_3) v(en_zero1_half) v(en_one1_0) v(en_one1_1) v(en_one1_2) v(en_one1_3) v(en_one1_half)
++ v(en_zero2_0) v(en_zero2_1) v(en_zero2_2) v(en_zero2_3) v(en_zero2_half) v(en_one2_0) v(en_one2_1) v(en_one2_2) v(en_one2_3) v(en_one2_half)
++ v(en_zero3_0) v(en_zero3_1) v(en_zero3_2) v(en_zero3_3) v(en_zero3_half) v(en_one3_0) v(en_one3_1) v(en_one3_2) v(en_one3_3) v(en_one3_half)
+let crossing = abs(read_supply - calibration_supply) gt 1e-3
+let settle = 40e-9 * crossing
+let stop_time = 125e-9 + settle
+stop when time > 18n
+tran 1n $&stop_time uic
 let supply = v(vdd)[length(v(vdd)) - 1]
 * the read common mode, VDD less half the design differential
 let common = supply - 0.05
 
-* untrimmed, 8 steps over +-64 mV
-let lo = vector(4) * 0 - 0.064
-let hi = vector(4) * 0 + 0.064
+* untrimmed, 6 steps over +-32 mV
+let range = 0.032
+let lo = vector(4) * 0 - range
+let hi = vector(4) * 0 + range
 let q = vector(4) * 0
 let step = 0
-while step lt 8
+while step lt 6
   let mid = (lo + hi) / 2
   let bl = common + mid / 2
   let blb = common - mid / 2
@@ -137,7 +159,7 @@ while step lt 8
   alter vblb11 dc = blb[2]
   alter vbl15 dc = bl[3]
   alter vblb15 dc = blb[3]
-  let pause = 13e-9 + 5e-9 * step
+  let pause = 23e-9 + 5e-9 * step
   delete all
   stop when time > $&pause
   resume
@@ -151,6 +173,7 @@ while step lt 8
   let step = step + 1
 end
 let untrimmed = (lo + hi) / 2
+let untrimmed_inside = (vecmax(hi) lt 0.999 * range) * (vecmin(lo) gt -0.999 * range)
 
 * release reset with the bitlines back at VDD, and calibrate
 alter vreset dc = supply
@@ -166,11 +189,33 @@ delete all
 stop when time > 93n
 resume
 
-* trimmed, 7 steps over +-16 mV
-let lo = vector(4) * 0 - 0.016
-let hi = vector(4) * 0 + 0.016
+* the supply crossing, when one is asked for
+if crossing
+  let supply = read_supply
+  let common = supply - 0.05
+  alter vdd dc = supply
+  alter vhigh dc = supply
+  alter vreset dc = supply
+  alter @vclk[pulse] = [ 0 $&supply 15n 50p 50p 2.45n 5n ]
+  alter vbl3 dc = supply
+  alter vblb3 dc = supply
+  alter vbl7 dc = supply
+  alter vblb7 dc = supply
+  alter vbl11 dc = supply
+  alter vblb11 dc = supply
+  alter vbl15 dc = supply
+  alter vblb15 dc = supply
+  delete all
+  stop when time > 133n
+  resume
+end
+
+* trimmed, 6 steps over +-8 mV
+let range = 0.008
+let lo = vector(4) * 0 - range
+let hi = vector(4) * 0 + range
 let step = 0
-while step lt 7
+while step lt 6
   let mid = (lo + hi) / 2
   let bl = common + mid / 2
   let blb = common - mid / 2
@@ -182,7 +227,7 @@ while step lt 7
   alter vblb11 dc = blb[2]
   alter vbl15 dc = bl[3]
   alter vblb15 dc = blb[3]
-  let pause = 98e-9 + 5e-9 * step
+  let pause = 98e-9 + settle + 5e-9 * step
   delete all
   stop when time > $&pause
   resume
@@ -196,6 +241,7 @@ while step lt 7
   let step = step + 1
 end
 let trimmed = (lo + hi) / 2
+let trimmed_inside = (vecmax(hi) lt 0.999 * range) * (vecmin(lo) gt -0.999 * range)
 delete all
 resume
 
@@ -203,14 +249,25 @@ let untrimmed_mv = 1000 * vecmax(abs(untrimmed))
 let trimmed_mv = 1000 * vecmax(abs(trimmed))
 let untrimmed_each = 1000 * untrimmed
 let trimmed_each = 1000 * trimmed
-echo "untrimmed_mv = $&untrimmed_mv"
-echo "trimmed_mv = $&trimmed_mv"
+* a search that ends at the edge of its range never saw the decision flip, so it prints no figure
+if untrimmed_inside
+  echo "untrimmed_mv = $&untrimmed_mv"
+else
+  echo "untrimmed search: an offset lies outside +-32 mV"
+end
+if trimmed_inside
+  echo "trimmed_mv = $&trimmed_mv"
+else
+  echo "trimmed search: an offset lies outside +-8 mV"
+end
 echo "untrimmed each (mV): $&untrimmed_each"
 echo "trimmed each (mV): $&trimmed_each"
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(rst_n) v(done) v(sae)
-+ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9)
-+ v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19)
++ v(en_zero0_0) v(en_zero0_1) v(en_zero0_2) v(en_zero0_3) v(en_zero0_half) v(en_one0_0) v(en_one0_1) v(en_one0_2) v(en_one0_3) v(en_one0_half)
++ v(en_zero1_0) v(en_zero1_1) v(en_zero1_2) v(en_zero1_3) v(en_zero1_half) v(en_one1_0) v(en_one1_1) v(en_one1_2) v(en_one1_3) v(en_one1_half)
++ v(en_zero2_0) v(en_zero2_1) v(en_zero2_2) v(en_zero2_3) v(en_zero2_half) v(en_one2_0) v(en_one2_1) v(en_one2_2) v(en_one2_3) v(en_one2_half)
++ v(en_zero3_0) v(en_zero3_1) v(en_zero3_2) v(en_zero3_3) v(en_zero3_half) v(en_one3_0) v(en_one3_1) v(en_one3_2) v(en_one3_3) v(en_one3_half)
 .endc
 .end

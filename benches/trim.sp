@@ -19,21 +19,30 @@ vsae sae_drive 0 pwl(0 0 1.4n 0 1.45n {vdd})
 rsaeq saeq_drive saeq_b 1k
 rsae sae_drive sae 1k
 
-* code and calibration inputs
-vtrim0 trim0_drive 0 0
-vtrim1 trim1_drive 0 0
-vtrim2 trim2_drive 0 0
-vtrim3 trim3_drive 0 0
-vtrim4 trim4_drive 0 0
-vcal cal_drive 0 0
-rtrim0 trim0_drive trim0 1k
-rtrim1 trim1_drive trim1 1k
-rtrim2 trim2_drive trim2 1k
-rtrim3 trim3_drive trim3 1k
-rtrim4 trim4_drive trim4 1k
-rcal cal_drive cal 1k
+* leg enables, half legs off as in a read
+ven_zero0 en_zero0_drive 0 0
+ven_zero1 en_zero1_drive 0 0
+ven_zero2 en_zero2_drive 0 0
+ven_zero3 en_zero3_drive 0 0
+ven_zero_half en_zero_half_drive 0 0
+ven_one0 en_one0_drive 0 0
+ven_one1 en_one1_drive 0 0
+ven_one2 en_one2_drive 0 0
+ven_one3 en_one3_drive 0 0
+ven_one_half en_one_half_drive 0 0
+ren_zero0 en_zero0_drive en_zero0 1k
+ren_zero1 en_zero1_drive en_zero1 1k
+ren_zero2 en_zero2_drive en_zero2 1k
+ren_zero3 en_zero3_drive en_zero3 1k
+ren_zero_half en_zero_half_drive en_zero_half 1k
+ren_one0 en_one0_drive en_one0 1k
+ren_one1 en_one1_drive en_one1 1k
+ren_one2 en_one2_drive en_one2 1k
+ren_one3 en_one3_drive en_one3 1k
+ren_one_half en_one_half_drive en_one_half 1k
 
-xsa dl dlb sae saeq_b cal trim0 trim1 trim2 trim3 trim4 q vdd 0 sram_sa
+xbias bias vdd 0 sram_trim_bias
+xsa dl dlb sae saeq_b bias en_zero0 en_zero1 en_zero2 en_zero3 en_zero_half en_one0 en_one1 en_one2 en_one3 en_one_half q vdd 0 sram_sa
 xcq q 0 cparasitic c=12f
 
 .options method=gear reltol=1e-4
@@ -41,7 +50,7 @@ xcq q 0 cparasitic c=12f
 .control
 save v(q)
 
-* signed codes in ascending order, positive sets TRIM4
+* signed codes in ascending order, positive enables the legs that favour Q = 0
 * Every vector is made before the first run: one made while a transient plot is current dies with it.
 compose codes values (-15) (-8) (-7) (-4) (-2) (-1) 0 1 2 4 7 8 15
 let zero_index = 6
@@ -55,6 +64,8 @@ let bit0 = 0
 let bit1 = 0
 let bit2 = 0
 let bit3 = 0
+let side_zero = 0
+let side_one = 0
 let low = 0
 let high = 0
 let middle = 0
@@ -71,11 +82,16 @@ while i lt count
   let bit2 = floor((magnitude - 8 * bit3) / 4)
   let bit1 = floor((magnitude - 8 * bit3 - 4 * bit2) / 2)
   let bit0 = magnitude - 8 * bit3 - 4 * bit2 - 2 * bit1
-  alter vtrim0 dc = bit0 * vddc
-  alter vtrim1 dc = bit1 * vddc
-  alter vtrim2 dc = bit2 * vddc
-  alter vtrim3 dc = bit3 * vddc
-  alter vtrim4 dc = (code gt 0) * vddc
+  let side_zero = (code gt 0) * vddc
+  let side_one = (code lt 0) * vddc
+  alter ven_zero0 dc = bit0 * side_zero
+  alter ven_zero1 dc = bit1 * side_zero
+  alter ven_zero2 dc = bit2 * side_zero
+  alter ven_zero3 dc = bit3 * side_zero
+  alter ven_one0 dc = bit0 * side_one
+  alter ven_one1 dc = bit1 * side_one
+  alter ven_one2 dc = bit2 * side_one
+  alter ven_one3 dc = bit3 * side_one
 
   let low = -range
   let high = range

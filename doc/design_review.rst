@@ -120,3 +120,71 @@ A second review of the plan, also by reading only, found one more case.
        reset opens it again. The remaining energy of the routed logic is not yet added to the read
        bench's figure.
      - pending: read_energy_logic, until the logic's flow and cell netlist exist
+
+The first landing was run whole on a clean clone and its read waveforms and netlists were read as a
+further review, with the change of trim given to one more reviewer. The plan now carries each fix
+below. "Covered by" names a bench of ``signoff/sram64x4.toml`` unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R13
+     - The wordline fell 0.5 to 0.6 ns after SAE, so every bitline of the read row kept falling to
+       about 0.3 V after the decision.
+     - serious
+     - A branch off the delay chain (``stop``) ends the read wordline through WLEN, and SAE waits
+       six more stages. A shorter pulse that would hold the largest swing to 300 mV at ff was lost
+       in the decoder under mismatch (design note "The read wordline pulse"), so the pulse is set
+       where it always forms, and the swing stays above 300 mV at some corners.
+     - ``read`` prints bl_swing_mv and wl_at_sae_mv, held by the project rows bl_swing (pending)
+       and wordline_off_at_sense at every corner
+   * - R14
+     - read_energy passed only without mismatch; the five samples at tt read 1.50 to 1.55 pJ.
+     - serious
+     - The small-swing read and the shared bias. The project row read_energy_trimmed holds the five
+       samples at tt to 1.5 pJ.
+     - ``read`` at tt, five samples
+   * - R15
+     - A width trim on the input pair adds 3 to 5% to the latch node for each enabled leg and
+       reverses the step.
+     - serious
+     - The current-sink trim stays, as a departure from the specification's architecture. No limit
+       changes.
+     - ``trim`` (span_mv) and ``offset`` (trimmed_mv) at every corner
+   * - R16
+     - The triode trim reference made the step 19% larger at 1.32 V than at 1.08 V.
+     - serious
+     - A constant unit current was built and measured. It moved the step 12% the other way, because
+       the latch's own gain rises with the supply, and it spread the step from 3.3 to 9.3 mV over
+       the corners. The shared bias now adds a constant-gm core and a triode reference, which moves
+       the step by 7% over the supply at tt (design note "The shared trim bias"). Its unit current
+       still follows the supply, which stands in ``signoff/pending``.
+     - ``trim`` at every corner; the supply crossing in doc/notes/crossings.md; ``bias``
+       (startup_ns, project row trim_bias_startup)
+   * - R17
+     - The amplifier had 182 devices, and the whole sign-off took about 490 CPU-minutes.
+     - serious
+     - The decode moved into ``rtl/sram_trim.sv``, the bias into one shared block, and each binary
+       group of legs became one device of the group's area, so the amplifier has 72 devices. The
+       decks were shortened, the offset deck runs at reltol=2e-4, and the large decks use KLU
+       (design note "Whole-macro runs were ten times slower than planned").
+     - run times of the whole ``signoff run``
+   * - R18
+     - The bias switch dropped 50 mV while CAL was high, and the bias settled for 16 ns after CAL
+       fell.
+     - minor
+     - The shared bias has no switch and no input from CAL, so calibration and reads see the same
+       bias. The first reads after DONE are those of the read and checkerboard benches.
+     - ``read``, ``checkerboard``
+   * - R19
+     - The per-amplifier references drew 12 uA at code 0 and up to about 250 uA at full codes.
+     - minor
+     - One bias block of 17 to 28 uA replaces the four references and their boost copies; the legs
+       still draw their code's current. The datasheet will report the macro's standby current.
+     - ``bias`` (supply_ua)

@@ -23,13 +23,22 @@ xmux1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 
 xmux2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 DW2 WEN DL2 DLB2 VDD VSS sram_colmux
 xmux3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 DW3 WEN DL3 DLB3 VDD VSS sram_colmux
 
-* sense amplifiers
-xsa0 DL0 DLB0 SAE SAEQ_B CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q0 VDD VSS sram_sa
-xsa1 DL1 DLB1 SAE SAEQ_B CAL TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 Q1 VDD VSS sram_sa
-xsa2 DL2 DLB2 SAE SAEQ_B CAL TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 Q2 VDD VSS sram_sa
-xsa3 DL3 DLB3 SAE SAEQ_B CAL TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 Q3 VDD VSS sram_sa
+* sense amplifiers and their shared trim bias
+xbias TRIM_BIAS VDD VSS sram_trim_bias
+xsa0 DL0 DLB0 SAE SAEQ_B TRIM_BIAS EN_ZERO0_0 EN_ZERO0_1 EN_ZERO0_2 EN_ZERO0_3 EN_ZERO0_HALF EN_ONE0_0 EN_ONE0_1 EN_ONE0_2 EN_ONE0_3 EN_ONE0_HALF
++ Q0 VDD VSS sram_sa
+xsa1 DL1 DLB1 SAE SAEQ_B TRIM_BIAS EN_ZERO1_0 EN_ZERO1_1 EN_ZERO1_2 EN_ZERO1_3 EN_ZERO1_HALF EN_ONE1_0 EN_ONE1_1 EN_ONE1_2 EN_ONE1_3 EN_ONE1_HALF
++ Q1 VDD VSS sram_sa
+xsa2 DL2 DLB2 SAE SAEQ_B TRIM_BIAS EN_ZERO2_0 EN_ZERO2_1 EN_ZERO2_2 EN_ZERO2_3 EN_ZERO2_HALF EN_ONE2_0 EN_ONE2_1 EN_ONE2_2 EN_ONE2_3 EN_ONE2_HALF
++ Q2 VDD VSS sram_sa
+xsa3 DL3 DLB3 SAE SAEQ_B TRIM_BIAS EN_ZERO3_0 EN_ZERO3_1 EN_ZERO3_2 EN_ZERO3_3 EN_ZERO3_HALF EN_ONE3_0 EN_ONE3_1 EN_ONE3_2 EN_ONE3_3 EN_ONE3_HALF
++ Q3 VDD VSS sram_sa
 
 * calibration logic
 xtrim CLK RST_N Q0 Q1 Q2 Q3 CAL DONE
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 VDD VSS sram_trim_logic
++ EN_ZERO0_0 EN_ZERO0_1 EN_ZERO0_2 EN_ZERO0_3 EN_ZERO0_HALF EN_ONE0_0 EN_ONE0_1 EN_ONE0_2 EN_ONE0_3 EN_ONE0_HALF
++ EN_ZERO1_0 EN_ZERO1_1 EN_ZERO1_2 EN_ZERO1_3 EN_ZERO1_HALF EN_ONE1_0 EN_ONE1_1 EN_ONE1_2 EN_ONE1_3 EN_ONE1_HALF
++ EN_ZERO2_0 EN_ZERO2_1 EN_ZERO2_2 EN_ZERO2_3 EN_ZERO2_HALF EN_ONE2_0 EN_ONE2_1 EN_ONE2_2 EN_ONE2_3 EN_ONE2_HALF
++ EN_ZERO3_0 EN_ZERO3_1 EN_ZERO3_2 EN_ZERO3_3 EN_ZERO3_HALF EN_ONE3_0 EN_ONE3_1 EN_ONE3_2 EN_ONE3_3 EN_ONE3_HALF
++ VDD VSS sram_trim_logic
 .ends sram64x4

@@ -183,9 +183,9 @@ xnrdb read_s cal_b VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.068p ps=1
 xprda read write VDD VDD sg13_lv_pmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ off the clock path
 xprdb read cal_b VDD VDD sg13_lv_pmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as a
 
-* sense delay chain
-* SAE timing is set here, by chain_load and by the number of loaded stages. Keep the stage
-* count odd so that delayed follows the clock.
+* delay chain
+* Read timing is set here, by chain_load and the number of loaded stages. Keep the stage count to
+* delayed odd so that it follows the clock.
 .param chain_load=0.5f
 xnd1 delay1 clock_b VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum stage, the load sets the delay
 xpd1 delay1 clock_b VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as n
@@ -205,17 +205,49 @@ xcd5 delay5 VSS cparasitic c={chain_load}
 xnd6 delay6 delay5 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as delay1
 xpd6 delay6 delay5 VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as delay1
 xcd6 delay6 VSS cparasitic c={chain_load}
-xnd7 delayed delay6 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the SAE gate
+xnd7 delayed delay6 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ the old sense tap
 xpd7 delayed delay6 VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as n
 
-* wordline enable, clock and not SAE and not CAL
-* A read ends its wordline when SAE fires. A write keeps it, and the driver, until the falling edge,
-* because the chain that times the read is too short for a write at sf.
+* read wordline stop, a branch off the chain
+* stop_load sets the read wordline pulse. At 3.5 fF the pulse was lost in the decoder's four stages
+* in two of five mismatch samples at tt, so it is set where the far wordline always reaches the rail.
+.param stop_load=5f
+xnst stop delay2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as delay1
+xpst stop delay2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as delay1
+xcst stop VSS cparasitic c={stop_load}
+
+* sense delay
+* SAE waits six stages past the old sense tap, for the far wordline to fall after the stop.
+.param sense_load=1f
+xnd8 delay8 delayed VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as delay1
+xpd8 delay8 delayed VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as delay1
+xcd8 delay8 VSS cparasitic c={sense_load}
+xnd9 delay9 delay8 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as delay1
+xpd9 delay9 delay8 VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as delay1
+xcd9 delay9 VSS cparasitic c={sense_load}
+xnd10 delay10 delay9 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as delay1
+xpd10 delay10 delay9 VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as delay1
+xcd10 delay10 VSS cparasitic c={sense_load}
+xnd11 delay11 delay10 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as delay1
+xpd11 delay11 delay10 VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as delay1
+xcd11 delay11 VSS cparasitic c={sense_load}
+xnd12 delay12 delay11 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as delay1
+xpd12 delay12 delay11 VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as delay1
+xcd12 delay12 VSS cparasitic c={sense_load}
+xnd13 sense_delayed delay12 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the SAE gate
+xpd13 sense_delayed delay12 VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as n
+
+* wordline enable, clock and not CAL, and in a read not stop
+* A read ends its wordline at stop, so that the far wordline is down before SAE fires and no
+* bitline keeps falling after the decision. A write keeps the wordline, and the driver, until the
+* falling edge, because the chain that times the read is too short for a write at sf.
 xnwa WLEN clock_b VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ keeps WLEN low through the low phase
-xnwb WLEN SAE VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ ends the read wordline, about 15 fF
+xnwb WLEN stop wlen_stop VSS sg13_lv_nmos w=0.80u l=0.13u as=0.136p ad=0.272p ps=0.34u pd=2.28u $ ends the read wordline, stack of two into about 15 fF
+xnwr wlen_stop read VSS VSS sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.136p ps=2.28u pd=0.34u $ as xnwb, static by then
 xnwc WLEN CAL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
 xpwa wlen_s1 CAL VDD VDD sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.408p ps=5.48u pd=0.34u $ three in series, 0.8u equivalent into 15 fF
-xpwb wlen_s2 SAE wlen_s1 VDD sg13_lv_pmos w=2.40u l=0.13u as=0.408p ad=0.408p ps=0.34u pd=0.34u $ as a
+xpwb wlen_s2 stop wlen_s1 VDD sg13_lv_pmos w=2.40u l=0.13u as=0.408p ad=0.408p ps=0.34u pd=0.34u $ as a
+xpwr wlen_s2 read wlen_s1 VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds the write wordline, static
 xpwc WLEN clock_b wlen_s2 VDD sg13_lv_pmos w=2.40u l=0.13u as=0.408p ad=0.816p ps=0.34u pd=5.48u $ nearest the output because the clock arrives last
 
 * write enable, clock and a write outside calibration
@@ -227,12 +259,12 @@ xpec WEN clock_b wen_s1 VDD sg13_lv_pmos w=1.20u l=0.13u as=0.204p ad=0.408p ps=
 * sense enable, clock and delayed and read
 * The latches reopen at the falling edge and read can rise just after it, so clock must
 * reach this gate first. It does, by two stages.
-xnsa sae_b delayed sae_s1 VSS sg13_lv_nmos w=0.90u l=0.13u as=0.153p ad=0.306p ps=0.34u pd=2.48u $ three in series into the 3u output stage, delayed nearest the output
+xnsa sae_b sense_delayed sae_s1 VSS sg13_lv_nmos w=0.90u l=0.13u as=0.153p ad=0.306p ps=0.34u pd=2.48u $ three in series into the 3u output stage, delayed nearest the output
 xnsb sae_s1 clock sae_s2 VSS sg13_lv_nmos w=0.90u l=0.13u as=0.153p ad=0.153p ps=0.34u pd=0.34u $ as a
 xnsc sae_s2 read VSS VSS sg13_lv_nmos w=0.90u l=0.13u as=0.306p ad=0.153p ps=2.48u pd=0.34u $ as a
 xpsa sae_b read VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static
 xpsb sae_b clock VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ the falling clock ends SAE through this device
-xpsc sae_b delayed VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static by then
+xpsc sae_b sense_delayed VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static by then
 xnso SAE sae_b VSS VSS sg13_lv_nmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 20 fF of sense amplifiers
 xpso SAE sae_b VDD VDD sg13_lv_pmos w=2.00u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as n
 

@@ -1,5 +1,6 @@
 * sram_sa
-.subckt sram_sa DL DLB SAE SAEQ_B CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q VDD VSS
+.subckt sram_sa DL DLB SAE SAEQ_B BIAS EN_ZERO0 EN_ZERO1 EN_ZERO2 EN_ZERO3 EN_ZERO_HALF EN_ONE0 EN_ONE1 EN_ONE2 EN_ONE3 EN_ONE_HALF
++ Q VDD VSS
 
 * isolation and equaliser
 xpiso DL SAE sense VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ follows the data line well within the 1.2 ns split, small drain on the latch node
@@ -15,36 +16,9 @@ xntail tail SAE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36
 xwsense sense VSS cparasitic c=1.5f
 xwsenseb sense_b VSS cparasitic c=1.5f
 
-* trim bias
-* While CAL is high, eight more references and diodes are switched in, so that the bias recovers within a
-* cycle from the charge that each code change injects through the leg gates. Both sets of copies are
-* switched at their drains: a copy's gate that moved when CAL fell kicked the bias up by 160 mV, and it
-* took 40 ns to settle, so the first reads after DONE saw a stronger trim than calibration had.
-xpref bias VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reference, about 2 uA, long for matching
-xnbias bias bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ diode, same current density as a unit leg
-xpboost0 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref, one of eight
-xpboost1 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost2 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost3 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost4 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost5 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost6 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xpboost7 boost_p VSS VDD VDD sg13_lv_pmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xpref
-xnboost0 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias, one of eight
-xnboost1 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
-xnboost2 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
-xnboost3 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
-xnboost4 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
-xnboost5 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
-xnboost6 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
-xnboost7 boost bias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xnbias
-xpbsw bias cal_b boost_p VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ on the drain side of the copies, so that no copy's gate moves when CAL falls
-xnbsw bias CAL boost VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ on the drain side, so its small drop leaves the current alone
-xncal cal_b CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum size
-xpcal cal_b CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
-
 * trim legs
-* Each leg is a current sink of about 2 uA. An enabled leg runs all the time, from VDD while SAE is low and
+* Each unit is a current sink of about 2 uA from the shared BIAS, and the sign and magnitude arrive
+* already decoded into leg enables. An enabled leg runs all the time, from VDD while SAE is low and
 * from its latch node while SAE is high, so only a current steps in when the latch fires. A switched gate
 * would inject many times the charge of one step. The latch node sees a single drain. The enable switches
 * sit at the leg drains: a switch at the source left the disabled legs' sources floating, charged by the
@@ -55,129 +29,38 @@ xpjz sense sae_b sink_zero VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p p
 xprz sink_zero SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds the shared node near VDD, its drop is linear in the code
 xcsz VSS sink_zero VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slows the shared node in the gap between the two switches
 xnkz sink_zero VDD legs_zero VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, keeps the leg drains still while the latch node swings
-xlz0_0 drain_zero0 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz1_0 drain_zero1 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz1_1 drain_zero1 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz2_0 drain_zero2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz2_1 drain_zero2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz2_2 drain_zero2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz2_3 drain_zero2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_0 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_1 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_2 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_3 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_4 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_5 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_6 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlz3_7 drain_zero3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlzh_0 drain_zero_half bias half_zero VSS sg13_lv_nmos w=0.15u l=2u as=0.029p ad=0.029p ps=0.53u pd=0.53u $ half leg, two units in series
-xlzh_1 half_zero bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ half leg, two units in series
-xsz0 legs_zero en_zero0 drain_zero0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
-xsz1 legs_zero en_zero1 drain_zero1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
-xsz2 legs_zero en_zero2 drain_zero2 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
-xsz3 legs_zero en_zero3 drain_zero3 VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
-xszh legs_zero en_zero_half drain_zero_half VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ on the drain side, as the unit switches
+xlz0 drain_zero0 BIAS VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlz1 drain_zero1 BIAS VSS VSS sg13_lv_nmos w=0.3u l=2u ng=2 as=0.102p ad=0.058p ps=1.96u pd=1.06u $ 2 units, one device of their total area, so its mismatch is that of 2 separate units
+xlz2 drain_zero2 BIAS VSS VSS sg13_lv_nmos w=0.6u l=2u ng=4 as=0.204p ad=0.116p ps=3.92u pd=2.12u $ 4 units, one device of their total area, so its mismatch is that of 4 separate units
+xlz3 drain_zero3 BIAS VSS VSS sg13_lv_nmos w=1.2u l=2u ng=8 as=0.408p ad=0.232p ps=7.84u pd=4.24u $ 8 units, one device of their total area, so its mismatch is that of 8 separate units
+xlzh drain_zero_half BIAS VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ half leg, one unit at twice the length
+xsz0 legs_zero EN_ZERO0 drain_zero0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xsz1 legs_zero EN_ZERO1 drain_zero1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xsz2 legs_zero EN_ZERO2 drain_zero2 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xsz3 legs_zero EN_ZERO3 drain_zero3 VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xszh legs_zero EN_ZERO_HALF drain_zero_half VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ on the drain side, as the unit switches
 
 * legs on sense_b, favour Q = 1
 xpjo sense_b sae_b sink_one VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ mirror of xpjz
 xpro sink_one SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ mirror of xprz
 xcso VSS sink_one VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of xcsz
 xnko sink_one VDD legs_one VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of xnkz
-xlo0_0 drain_one0 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo1_0 drain_one1 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo1_1 drain_one1 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo2_0 drain_one2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo2_1 drain_one2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo2_2 drain_one2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo2_3 drain_one2 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_0 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_1 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_2 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_3 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_4 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_5 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_6 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xlo3_7 drain_one3 bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
-xloh_0 drain_one_half bias half_one VSS sg13_lv_nmos w=0.15u l=2u as=0.029p ad=0.029p ps=0.53u pd=0.53u $ half leg, two units in series
-xloh_1 half_one bias VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ half leg, two units in series
-xso0 legs_one en_one0 drain_one0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
-xso1 legs_one en_one1 drain_one1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
-xso2 legs_one en_one2 drain_one2 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
-xso3 legs_one en_one3 drain_one3 VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
-xsoh legs_one en_one_half drain_one_half VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ on the drain side, as the unit switches
+xlo0 drain_one0 BIAS VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
+xlo1 drain_one1 BIAS VSS VSS sg13_lv_nmos w=0.3u l=2u ng=2 as=0.102p ad=0.058p ps=1.96u pd=1.06u $ 2 units, one device of their total area, so its mismatch is that of 2 separate units
+xlo2 drain_one2 BIAS VSS VSS sg13_lv_nmos w=0.6u l=2u ng=4 as=0.204p ad=0.116p ps=3.92u pd=2.12u $ 4 units, one device of their total area, so its mismatch is that of 4 separate units
+xlo3 drain_one3 BIAS VSS VSS sg13_lv_nmos w=1.2u l=2u ng=8 as=0.408p ad=0.232p ps=7.84u pd=4.24u $ 8 units, one device of their total area, so its mismatch is that of 8 separate units
+xloh drain_one_half BIAS VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ half leg, one unit at twice the length
+xso0 legs_one EN_ONE0 drain_one0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xso1 legs_one EN_ONE1 drain_one1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xso2 legs_one EN_ONE2 drain_one2 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xso3 legs_one EN_ONE3 drain_one3 VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ on the drain side, so a disabled leg's drain sits at 0 V and keeps no charge from earlier cycles
+xsoh legs_one EN_ONE_HALF drain_one_half VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ on the drain side, as the unit switches
 
 * balance legs
 * One weak sink on each side, always on, so that the shared leg node of either side settles to the same
 * voltage in each precharge half cycle, whatever the code and the earlier decisions.
-xlzb legs_zero bias VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about a quarter of a unit, one device so that no internal node slows the time step
-xlob legs_one bias VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ mirror of xlzb
-
-* code inputs
-xnside trim_b4 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum size
-xpside trim_b4 TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
-
-* leg enables
-xnez0a en_zero0_b TRIM0 nez0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ static decode, series pair
-xnez0b nez0 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ static decode, series pair
-xpez0a en_zero0_b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xpez0b en_zero0_b TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xndz0 en_zero0 en_zero0_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ enable driver
-xpdz0 en_zero0 en_zero0_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ enable driver
-xnez1a en_zero1_b TRIM1 nez1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ static decode, series pair
-xnez1b nez1 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ static decode, series pair
-xpez1a en_zero1_b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xpez1b en_zero1_b TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xndz1 en_zero1 en_zero1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ enable driver
-xpdz1 en_zero1 en_zero1_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ enable driver
-xnez2a en_zero2_b TRIM2 nez2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ static decode, series pair
-xnez2b nez2 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ static decode, series pair
-xpez2a en_zero2_b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xpez2b en_zero2_b TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xndz2 en_zero2 en_zero2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ enable driver
-xpdz2 en_zero2 en_zero2_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ enable driver
-xnez3a en_zero3_b TRIM3 nez3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ static decode, series pair
-xnez3b nez3 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ static decode, series pair
-xpez3a en_zero3_b TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xpez3b en_zero3_b TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xndz3 en_zero3 en_zero3_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ enable driver
-xpdz3 en_zero3 en_zero3_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ enable driver
-xnezha en_zero_half_b CAL nezh VSS sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ static decode, series pair
-xnezhb nezh trim_b4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ static decode, series pair
-xpezha en_zero_half_b CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xpezhb en_zero_half_b trim_b4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xndzh en_zero_half en_zero_half_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ enable driver
-xpdzh en_zero_half en_zero_half_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ enable driver
-
-xneo0a en_one0_b TRIM0 neo0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ static decode, series pair
-xneo0b neo0 trim_b4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ static decode, series pair
-xpeo0a en_one0_b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xpeo0b en_one0_b trim_b4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xndo0 en_one0 en_one0_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ enable driver
-xpdo0 en_one0 en_one0_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ enable driver
-xneo1a en_one1_b TRIM1 neo1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ static decode, series pair
-xneo1b neo1 trim_b4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ static decode, series pair
-xpeo1a en_one1_b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xpeo1b en_one1_b trim_b4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xndo1 en_one1 en_one1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ enable driver
-xpdo1 en_one1 en_one1_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ enable driver
-xneo2a en_one2_b TRIM2 neo2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ static decode, series pair
-xneo2b neo2 trim_b4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ static decode, series pair
-xpeo2a en_one2_b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xpeo2b en_one2_b trim_b4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xndo2 en_one2 en_one2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ enable driver
-xpdo2 en_one2 en_one2_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ enable driver
-xneo3a en_one3_b TRIM3 neo3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ static decode, series pair
-xneo3b neo3 trim_b4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ static decode, series pair
-xpeo3a en_one3_b TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xpeo3b en_one3_b trim_b4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xndo3 en_one3 en_one3_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ enable driver
-xpdo3 en_one3 en_one3_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ enable driver
-xneoha en_one_half_b CAL neoh VSS sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ static decode, series pair
-xneohb neoh TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ static decode, series pair
-xpeoha en_one_half_b CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xpeohb en_one_half_b TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static decode
-xndoh en_one_half en_one_half_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ enable driver
-xpdoh en_one_half en_one_half_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ enable driver
+xlzb legs_zero BIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about a quarter of a unit, one device so that no internal node slows the time step
+xlob legs_one BIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ mirror of xlzb
 
 * output set and reset, open only while SAE is high
 * They open two stages after SAE. A gate that switched during the common-mode dip would kick the latch

@@ -1,16 +1,17 @@
 // Power-up offset trim of the four sense amplifiers.
 // Once reset is released through the synchroniser, the logic raises cal and takes the amplifiers'
 // decisions on the falling clock edge, so that the next code settles while the bitlines precharge.
-// It decides the sign of each code first, then its magnitude bits from the most significant, keeping a
-// bit while the amplifier still leans the way the sign says. After five decisions cal drops, done rises
-// and the clock of the code and state registers stops until the next reset.
+// Each 5-bit signed code is searched by successive approximation, sign first, then the magnitude bits
+// from the most significant, keeping a bit while the amplifier still leans the way the sign says.
+// The codes are decoded here into the amplifiers' leg enables, and after five decisions cal drops, done
+// rises and the clock of the code and state registers stops until the next reset.
 module sram_trim (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [3:0]  sa_q,
   output logic        cal,
   output logic        done,
-  output logic [19:0] trim
+  output logic [39:0] legs
 );
 
   // reset synchroniser, asynchronous assert
@@ -62,8 +63,18 @@ module sram_trim (
       end
     end
 
-  for (genvar k = 0; k < 4; k++) begin : g_code
+  // codes, kept for the testbench
+  logic [19:0] trim;
+
+  // leg enables, ten an amplifier
+  // The sign selects the side whose legs carry the magnitude, and the half leg sits on the other side.
+  for (genvar k = 0; k < 4; k++) begin : g_legs
     assign trim[5*k +: 5] = {sign[k], magnitude[k]};
+
+    assign legs[10*k +: 4]     = sign[k] ? magnitude[k] : 4'b0;
+    assign legs[10*k + 4]      = cal & ~sign[k];
+    assign legs[10*k + 5 +: 4] = sign[k] ? 4'b0 : magnitude[k];
+    assign legs[10*k + 9]      = cal & sign[k];
   end
 
 endmodule

@@ -11,33 +11,47 @@ module sram_trim_tb;
   logic [3:0]  sa_q;
   logic        cal;
   logic        done;
-  logic [19:0] trim;
+  logic [39:0] legs;
 
   int failures = 0;
   int reset_unknowns = 0;
 
-  sram_trim dut (.clk(clk), .rst_n(rst_n), .sa_q(sa_q), .cal(cal), .done(done), .trim(trim));
+  sram_trim dut (.clk(clk), .rst_n(rst_n), .sa_q(sa_q), .cal(cal), .done(done), .legs(legs));
 
   always #(PERIOD / 2) clk = ~clk;
 
   // amplifier model
-  // offset[k] is the lean towards Q = 1 in LSB. TRIM4 = 1 moves it down by the magnitude, and the
-  // half leg, on while CAL is high, moves it half an LSB against the active legs.
+  // offset[k] is the lean towards Q = 1 in LSB. The enabled legs on the side that favours Q = 0 move it
+  // down by their weight, those on the other side move it up, and each half leg moves it half an LSB.
   real offset [4];
   bit  reading;
 
-  function automatic real residual(int k, bit with_half);
-    bit       sign_bit = trim[5*k+4];
-    int       magnitude = trim[5*k +: 4];
-    real      value = offset[k] - (sign_bit ? magnitude : -magnitude);
-    if (with_half) value += sign_bit ? 0.5 : -0.5;
-    return value;
+  function automatic logic [3:0] zero_legs(int k);
+    return legs[10*k +: 4];
+  endfunction
+
+  function automatic logic [3:0] one_legs(int k);
+    return legs[10*k + 5 +: 4];
+  endfunction
+
+  // signed code as the legs see it, positive while the legs favour Q = 0
+  function automatic int code(int k);
+    return zero_legs(k) != 4'b0 ? int'(zero_legs(k)) : -int'(one_legs(k));
+  endfunction
+
+  function automatic real half(int k);
+    return (legs[10*k + 9] ? 0.5 : 0.0) - (legs[10*k + 4] ? 0.5 : 0.0);
+  endfunction
+
+  function automatic real residual(int k);
+    return offset[k] - code(k) + half(k);
   endfunction
 
   always @(posedge clk) begin
     #1.2;
+    check_legs();
     for (int k = 0; k < 4; k++)
-      sa_q[k] = reading ? $urandom_range(1) : residual(k, cal) > 0.0;
+      sa_q[k] = reading ? $urandom_range(1) : residual(k) > 0.0;
   end
 
   // the code and state registers must not be clocked after DONE
@@ -52,11 +66,31 @@ module sram_trim_tb;
 
   task automatic count_unknowns(string when);
     int found = 0;
-    for (int i = 0; i < 20; i++) if (trim[i] !== 1'b0 && trim[i] !== 1'b1) found++;
+    for (int i = 0; i < 40; i++) if (legs[i] !== 1'b0 && legs[i] !== 1'b1) found++;
     if (cal !== 1'b0 && cal !== 1'b1) found++;
     if (done !== 1'b0 && done !== 1'b1) found++;
-    if (found) $display("UNKNOWN after %s: %0d outputs (cal %b done %b trim %b)", when, found, cal, done, trim);
+    if (found) $display("UNKNOWN after %s: %0d outputs (cal %b done %b legs %b)", when, found, cal, done, legs);
     reset_unknowns += found;
+  endtask
+
+  // The enables must make sense to an amplifier and agree with the code registers. Unknown values are
+  // left to count_unknowns.
+  task automatic check_legs();
+    for (int k = 0; k < 4; k++) begin
+      logic [4:0] stored = dut.trim[5*k +: 5];
+      int         expected = stored[4] ? int'(stored[3:0]) : -int'(stored[3:0]);
+      if ($isunknown({cal, legs[10*k +: 10], stored})) continue;
+      if (zero_legs(k) != 4'b0 && one_legs(k) != 4'b0)
+        fail($sformatf("amplifier %0d has legs on both sides, enables %b", k, legs[10*k +: 10]));
+      if (!cal && (legs[10*k + 4] || legs[10*k + 9]))
+        fail($sformatf("amplifier %0d has a half leg on without CAL, enables %b", k, legs[10*k +: 10]));
+      if (cal && legs[10*k + 4] == legs[10*k + 9])
+        fail($sformatf("amplifier %0d needs exactly one half leg during CAL, enables %b", k, legs[10*k +: 10]));
+      if ((legs[10*k + 4] && zero_legs(k) != 4'b0) || (legs[10*k + 9] && one_legs(k) != 4'b0))
+        fail($sformatf("amplifier %0d has its half leg on the active side, enables %b", k, legs[10*k +: 10]));
+      if (code(k) != expected || (cal && legs[10*k + 9] != stored[4]))
+        fail($sformatf("amplifier %0d enables %b do not decode code %b", k, legs[10*k +: 10], stored));
+    end
   endtask
 
   // one calibration from a reset released at the given offset from a falling edge
@@ -81,16 +115,16 @@ module sram_trim_tb;
     if (cal_cycles != 5) fail($sformatf("CAL high for %0d cycles, not five", cal_cycles));
   endtask
 
+  // after DONE, when the half legs are off
   task automatic check_codes(string what);
+    check_legs();
     for (int k = 0; k < 4; k++) begin
-      real left = residual(k, 1'b0);
+      real left = residual(k);
       bit  saturated = offset[k] > 15.5 || offset[k] < -15.5;
       if (!saturated && (left > 0.5 || left < -0.5))
-        fail($sformatf("%s: amplifier %0d offset %.3f LSB, code %b, residual %.3f", what, k, offset[k], trim[5*k +: 5], left));
-      if (saturated && trim[5*k +: 4] != 4'hF)
-        fail($sformatf("%s: amplifier %0d offset %.3f LSB should saturate, code %b", what, k, offset[k], trim[5*k +: 5]));
-      if (saturated && trim[5*k+4] != (offset[k] > 0))
-        fail($sformatf("%s: amplifier %0d saturates with the wrong sign", what, k));
+        fail($sformatf("%s: amplifier %0d offset %.3f LSB, code %0d, residual %.3f", what, k, offset[k], code(k), left));
+      if (saturated && code(k) != (offset[k] > 0 ? 15 : -15))
+        fail($sformatf("%s: amplifier %0d offset %.3f LSB should saturate, code %0d", what, k, offset[k], code(k)));
     end
   endtask
 
@@ -123,12 +157,12 @@ module sram_trim_tb;
 
       // reads after calibration must not move the codes
       begin
-        logic [19:0] kept;
-        kept = trim;
+        logic [39:0] kept;
+        kept = legs;
         reading = 1'b1;
         repeat (6) @(posedge clk);
         @(negedge clk);
-        if (trim !== kept || cal || !done) fail("the codes or CAL moved during reads");
+        if (legs !== kept || cal || !done) fail("the leg enables or CAL moved during reads");
         reading = 1'b0;
       end
     end
@@ -138,7 +172,7 @@ module sram_trim_tb;
     calibrate(1.0);
     rst_n = 1'b0;
     #0.5;
-    if (trim !== 20'b0 || cal !== 1'b0 || done !== 1'b0) fail("reset did not clear the outputs at once");
+    if (legs !== 40'b0 || cal !== 1'b0 || done !== 1'b0) fail("reset did not clear the outputs at once");
     calibrate(1.0);
     check_codes("after a second reset");
 

@@ -1,4 +1,4 @@
-"""The committed array netlist is what its generator writes, and the generators refuse bad input."""
+"""The committed generated netlists are what their generators write, and the generators refuse bad input."""
 
 import subprocess
 import sys
@@ -37,6 +37,20 @@ class ArrayNetlist(unittest.TestCase):
             done = run(ROOT / "netlist/gen_array.py", "-o", Path(folder) / "a.sp", "--cell", Path(folder) / "none.sp")
             self.assertNotEqual(done.returncode, 0)
             self.assertIn("none.sp", done.stderr)
+
+
+class TrimLogicNetlist(unittest.TestCase):
+    def test_committed_netlist_is_current(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = run(ROOT / "netlist/gen_trim_logic.py", "-o", Path(folder) / "sram_trim_logic.sp")
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertEqual(Path(folder, "sram_trim_logic.sp").read_text(),
+                             (ROOT / "netlist/sram_trim_logic.sp").read_text())
+
+    def test_missing_output_folder(self):
+        done = run(ROOT / "netlist/gen_trim_logic.py", "-o", "/nonexistent/folder/sram_trim_logic.sp")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("/nonexistent/folder", done.stderr)
 
 
 class Vectors(unittest.TestCase):

@@ -157,6 +157,72 @@ class BitlineDifference(unittest.TestCase):
             measure.bl_diff_mv(waves, [(1, 3, 0xF)], edges, VDD)
 
 
+class WordlineAtSense(unittest.TestCase):
+    def sense_waves(self, wordline_end_ns):
+        """SAE rising 0.6 ns after each edge; row 15's wordline high from 0.3 ns to the given time of each cycle."""
+        waves = macro_waves(6, {})
+        time = waves["time"]
+        sae = np.zeros_like(time)
+        wordline = np.zeros_like(time)
+        for cycle, end in wordline_end_ns.items():
+            sae = np.maximum(sae, ramp(time, edge(cycle) + 0.6e-9, 0, VDD) - ramp(time, edge(cycle) + 2.5e-9, 0, VDD))
+            wordline = np.maximum(wordline, ramp(time, edge(cycle) + 0.3e-9, 0, VDD, edge=0.1e-9)
+                                  - ramp(time, edge(cycle) + end * 1e-9, 0, VDD, edge=0.1e-9))
+        waves["v(xdut.sae)"] = sae
+        waves["v(xdut.wl15)"] = wordline
+        return waves
+
+    def test_down_and_still_high_in_both_orders(self):
+        # cycle 1 ends its wordline at 0.45 ns, down by SAE; cycle 3 only at 0.6 ns, a quarter of the way down when SAE
+        # crosses half the supply 25 ps later
+        waves = self.sense_waves({1: 0.45, 3: 0.6})
+        edges = measure.clock_edges(waves, VDD, 6)
+        self.assertAlmostEqual(measure.wordline_at_sense_mv(waves, [(1, 63, 0xF)], edges, VDD), 0.0, delta=1.0)
+        self.assertAlmostEqual(measure.wordline_at_sense_mv(waves, [(1, 63, 0xF), (3, 62, 0x0)], edges, VDD), 900.0, delta=15.0)
+        self.assertAlmostEqual(measure.wordline_at_sense_mv(waves, [(3, 62, 0x0), (1, 63, 0xF)], edges, VDD), 900.0, delta=15.0)
+
+    def test_missing_wordline_fails(self):
+        waves = self.sense_waves({1: 0.45})
+        edges = measure.clock_edges(waves, VDD, 6)
+        with self.assertRaises(measure.MeasureError):
+            measure.wordline_at_sense_mv(waves, [(1, 3, 0xF)], edges, VDD)
+
+
+class BitlineSwing(unittest.TestCase):
+    def swing_waves(self, drops):
+        """Bitlines that fall linearly for 1 ns from 0.3 ns after the edge, as the wordline rises, and are restored at the
+        falling edge."""
+        waves = macro_waves(6, {})
+        time = waves["time"]
+        for column in range(16):
+            for name in (f"v(xdut.bl{column})", f"v(xdut.blb{column})"):
+                waves[name] = np.full_like(time, VDD)
+        for cycle, (column, drop) in drops.items():
+            fall = ramp(time, edge(cycle) + 0.3e-9, 0, drop, edge=1e-9) - ramp(time, edge(cycle) + 2.5e-9, 0, drop)
+            waves[f"v(xdut.blb{column})"] = waves[f"v(xdut.blb{column})"] - fall
+        return waves
+
+    def test_largest_drop_in_both_orders(self):
+        # 0.12 V on BLB3 in cycle 1, 0.25 V on the half-selected BLB0 in cycle 3
+        waves = self.swing_waves({1: (3, 0.12), 3: (0, 0.25)})
+        edges = measure.clock_edges(waves, VDD, 6)
+        self.assertAlmostEqual(measure.bl_swing_mv(waves, [(1, 3, 0), (3, 3, 0)], edges), 250.0, delta=1.0)
+        self.assertAlmostEqual(measure.bl_swing_mv(waves, [(3, 3, 0), (1, 3, 0)], edges), 250.0, delta=1.0)
+        self.assertAlmostEqual(measure.bl_swing_mv(waves, [(1, 3, 0)], edges), 120.0, delta=1.0)
+
+    def test_a_cycle_without_reads_is_not_counted(self):
+        waves = self.swing_waves({2: (5, 0.4)})
+        edges = measure.clock_edges(waves, VDD, 6)
+        self.assertAlmostEqual(measure.bl_swing_mv(waves, [(1, 3, 0), (3, 3, 0)], edges), 0.0, delta=0.5)
+
+    def test_missing_bitline_fails(self):
+        waves = self.swing_waves({1: (3, 0.12)})
+        del waves["v(xdut.bl9)"]
+        edges = measure.clock_edges(waves, VDD, 6)
+        with self.assertRaises(measure.MeasureError):
+            measure.bl_swing_mv(waves, [(1, 3, 0)], edges)
+
+
 class Calibration(unittest.TestCase):
     def calibration_waves(self, trim_change_after_edge, done_edge=9):
         waves = macro_waves(12, {})
@@ -167,10 +233,10 @@ class Calibration(unittest.TestCase):
         for cycle in range(12):
             sae = np.maximum(sae, ramp(time, edge(cycle) + 1.0e-9, 0, VDD) - ramp(time, edge(cycle) + 2.5e-9, 0, VDD))
         waves["v(sae)"] = sae
-        for bit in range(20):
-            waves[f"v(trim{bit})"] = np.zeros_like(time)
-        # bit 7 rises after the falling edge of cycle 4 and falls after that of cycle 6
-        waves["v(trim7)"] = ramp(time, edge(4) + trim_change_after_edge, 0, VDD) - ramp(time, edge(6) + trim_change_after_edge, 0, VDD)
+        for name in measure.enable_names():
+            waves[name] = np.zeros_like(time)
+        # one enable rises after the falling edge of cycle 4 and falls after that of cycle 6
+        waves["v(en_one2_1)"] = ramp(time, edge(4) + trim_change_after_edge, 0, VDD) - ramp(time, edge(6) + trim_change_after_edge, 0, VDD)
         return waves
 
     def test_setup_from_the_last_trim_change(self):
@@ -181,6 +247,12 @@ class Calibration(unittest.TestCase):
     def test_late_trim_is_caught(self):
         waves = self.calibration_waves(5.6e-9)
         self.assertAlmostEqual(measure.trim_setup_ns(waves, VDD), 0.4, places=2)
+
+    def test_missing_enable_fails(self):
+        waves = self.calibration_waves(2.6e-9)
+        del waves["v(en_zero3_half)"]
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_setup_ns(waves, VDD)
 
     def test_cycles_from_release_to_done(self):
         # released after edge 1, done after edge 9: edges 2 to 9 are eight

@@ -1,0 +1,40 @@
+* sram_trim_bias
+.subckt sram_trim_bias BIAS VDD VSS
+
+* constant-gm core
+xpmirror mirror mirror VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror diode, small so that the core starts within 20 ns
+xpcore gate mirror VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of xpmirror
+xndiode gate gate VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak inversion
+xnwide deep gate degen VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=0.8p ad=0.8p ps=6u pd=6u $ four times xndiode, its gate-source difference sits on xr
+xncas mirror cascode deep VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the drain of xnwide still as the supply moves
+xr degen VSS VSS rppd w=0.5u l=80u $ sets the core current; p+ poly for its small spread and temperature coefficient
+
+* cascode gate
+xpcas cascode mirror VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of xpmirror
+xncasd cascode cascode VSS VSS sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so its gate sits about 0.25 V above the xnwide gate
+
+* start-up
+* With no current in the core, kick rises through the weak xpkick and pulls the mirror on. The
+* cascode gate then rises and clears kick.
+xpkick kick VSS VDD VDD sg13_lv_pmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, about 1 uA once cleared
+xnclear kick cascode VSS VSS sg13_lv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ outruns xpkick once the core runs
+xnkick mirror kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pulls the mirror on
+
+* triode reference
+* A unit current from the core alone rises with temperature while the latch's gain falls, so the trim
+* step spread from 3.3 mV at ff to 9.3 mV at ss. The triode reference follows the latch across the
+* corners but also follows the supply. The unit current is the sum of both.
+xptriode triode VSS VDD VDD sg13_lv_pmos w=0.4u l=4.8u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ triode, gate at VSS
+xntriode triode triode VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xndiode
+
+* buffer
+* The output PMOS gates would slow the core's mirror, so they hang on a diode of their own.
+xncopy copy gate VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of xndiode
+xncopyt copy triode VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of xntriode, adds its current
+xncopyc source cascode copy VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, as xncas
+xpsource source source VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode of the output mirror
+
+* output
+xpout BIAS source VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ three times xpsource, settles the 0.45 pF of leg gates within 60 ns
+xndrive BIAS BIAS VSS VSS sg13_lv_nmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ six unit legs wide, the same current density as a unit leg
+.ends sram_trim_bias

@@ -17,8 +17,8 @@ calibration logic, which is SystemVerilog co-simulated through d_cosim and Veril
             │── SAE, SAEQ_B, CAL ─┐  │    ▼      └──────────┬────────────┘
             │                     │  │  sram_colmux x4 (4:1 TG, write drivers)
             │                     ▼  ▼          │ DL, DLB
-            │              sram_sa x4 (latch, PMOS isolation, 5-bit trim) ──► Q[3:0]
-            │                  ▲ TRIM[4:0] x4        │ Q[3:0]
+ sram_trim_bias ── BIAS ──► sram_sa x4 (latch, PMOS isolation, current-sink trim) ──► Q[3:0]
+            │                  ▲ 10 leg enables x4   │ Q[3:0]
  sram_trim (SystemVerilog, d_cosim) ◄─────────────────┘ ──► CAL, DONE
 ```
 
@@ -71,7 +71,7 @@ Each of these commands does its own set-up (`tools/setup` installs what is missi
 | A[5:0] | in | word address, stable from 0.5 ns before to 0.3 ns after the rising edge |
 | D[3:0] | in | write data, same timing as A |
 | WE | in | write enable, same timing as A |
-| RST_N | in | asynchronous reset of the calibration logic, low over at least two rising edges |
+| RST_N | in | asynchronous reset of the calibration logic, low over at least two rising edges and for at least 50 ns after VDD is within range |
 | Q[3:0] | out | read data, valid before the next rising edge; kept through writes |
 | DONE | out | high once the sense amplifiers are trimmed, within 10 cycles of the release of RST_N |
 | VDD, VSS | supply | 1.08 to 1.32 V |
