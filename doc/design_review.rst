@@ -172,8 +172,10 @@ below. "Covered by" names a bench of ``signoff/sram64x4.toml`` unless it says ot
      - serious
      - The decode moved into ``rtl/sram_trim.sv``, the bias into one shared block, and each binary
        group of legs became one device of the group's area, so the amplifier has 72 devices. The
-       decks were shortened, the offset deck runs at reltol=2e-4, and the large decks use KLU
-       (design note "Whole-macro runs were ten times slower than planned").
+       offset deck was shortened and runs at reltol=2e-4, the read deck at 5e-4, and the large
+       decks use KLU (design note "Whole-macro runs were ten times slower than planned"). The
+       sign-off still sums 227 CPU-minutes, over the budget of 200, which stands in
+       ``signoff/pending``.
      - run times of the whole ``signoff run``
    * - R18
      - The bias switch dropped 50 mV while CAL was high, and the bias settled for 16 ns after CAL

@@ -24,30 +24,36 @@ calibration logic, which is SystemVerilog co-simulated through d_cosim and Veril
 
 ## Results
 
-Figures from `signoff run signoff/sram64x4.toml` in `.ci/run` on a clean clone of commit 481afe8,
-2026-12-25 (a run in the working tree the same day gave the same figures), each the worst over the
-row's corners and mismatch samples. `make check` runs the same sign-off.
+Figures from `signoff run signoff/sram64x4.toml` in `.ci/run` on a clean clone of commit dfdd170,
+2026-12-25, each the worst over the row's corners and mismatch samples. `make check` runs the same
+sign-off.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | function_tt | 32 bits read back | 32 | tt |
 | checkerboard | 256 bits, 140 cycles at 200 MHz | 256 at every corner | all five corners |
 | read_mismatch | 8 bits, five seeds a corner | 8 in all 25 runs | all five corners |
-| read_access | at most 4.0 ns | 1.47 ns (1.52 ns with mismatch) | ss |
-| read_energy | at most 1.5 pJ | 1.487 pJ | tt |
-| offset_trimmed | at most 5 mV, 20 seeds a corner | 3.625 mV over 100 runs | tt, sample 1 |
-| offset_untrimmed | reported | 3.25 to 21.75 mV | 100 runs |
-| trim_span | at least 50 mV | 60.4 mV | ss |
+| read_access | at most 4.0 ns | 1.81 ns | ss |
+| read_energy | at most 1.5 pJ | 1.324 pJ | tt |
+| read_energy_trimmed (project) | at most 1.5 pJ, five seeds | 1.351 to 1.428 pJ | tt |
+| bl_swing (project) | at most 300 mV | 275 to 394 mV, missed at tt, ff, sf and fs | ff |
+| wordline_off_at_sense (project) | at most 120 mV | -4.3 mV | sf |
+| offset_trimmed | at most 5 mV, 20 seeds a corner | 4.125 mV over 100 runs | ss, sample 16 |
+| offset_untrimmed | reported | 1.5 to 21.5 mV | 100 runs |
+| trim_span | at least 50 mV | 53.6 mV | sf |
 | hold_leakage | at most 1 uA | 0.671 uA | ff, 105 C |
-| trim_setup (project) | at least 1 ns | 2.66 ns | ff, sample 4 |
+| trim_setup (project) | at least 1 ns | 2.84 ns | ff, sample 4 |
 | calibration_cycles (project) | at most 10 | 8 | every run |
+| trim_bias_startup (project) | at most 65 ns | 59.6 ns | ss |
 | fsm_bench, fsm_reset | 0 | 0 and 0 | Icarus |
 
-The read energy row is judged without mismatch. With mismatch, each amplifier's trim code draws a
-static current through its legs, and the five samples at tt read 1.50 to 1.55 pJ in the same run.
+The bitline swing of a read is no longer the rail-to-rail swing of the first landing, but it is
+above the plan's 300 mV at four corners (design note "The read wordline pulse"). Runs at crossings
+of the operating range, outside CI, are in doc/notes/crossings.md.
 
 Figures are from the schematic with estimated wire loads; the array is not drawn yet. The open
-items, with their best figures and reasons, are listed in `signoff/pending`.
+items, with their best figures and reasons, are listed in `signoff/pending`, which `make check`
+prints before the sign-off.
 
 ## Getting started
 
@@ -61,7 +67,8 @@ Each of these commands does its own set-up (`tools/setup` installs what is missi
     make demo     # write eight words and read them back at typical, and print what was read
     make check    # build, run the project's tests, then signoff run on each configuration
 
-`make check` is what CI runs (`.ci/run`). The whole sign-off takes about 70 minutes on 8 cores.
+`make check` is what CI runs (`.ci/run`). The whole sign-off takes about 30 minutes on 8 cores and
+about 227 CPU-minutes. `make crossings` runs the crossings of the operating range, outside CI.
 
 ## Interface
 
@@ -83,9 +90,9 @@ DONE is high.
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written subcircuit a block; `sram_array.sp` is written by `gen_array.py` |
+| netlist/ | one hand-written subcircuit a block; `sram_array.sp` is written by `gen_array.py` and `sram_trim_logic.sp` by `gen_trim_logic.py` |
 | rtl/ | the calibration logic and its d_cosim top |
 | benches/ | ngspice decks, the stimulus generator and the waveform measurements |
-| signoff/ | the sign-off configuration, its locked limits and the open items |
+| signoff/ | the sign-off configuration, its locked limits, the open items, and the crossings' configuration |
 | tests/ | unit tests of the measurements, the generators and the trim bench's search |
 | doc/ | the design review table and notes on design failures |

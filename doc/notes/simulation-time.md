@@ -16,3 +16,43 @@ Causes, measured on the first 30 to 60 ns of that run:
 Fix: decks run `tran 1n ... uic` (the live cells start from `.ic` states and everything else from
 0 V), the configuration sets `xtrtol=7` in ngspice's start-up, and reltol is left at its default.
 The function bench then took 5.5 minutes and the read bench 3 to 4 minutes a corner.
+
+## The whole sign-off was 2.5 times over its CPU budget
+
+The first landing's sign-off summed about 490 CPU-minutes over its runs (read 160, offset 232,
+checkerboard 92), while a later machine may have only 2 cores and CI has 120 minutes. We measure a
+run's time as the gap between its run.sp and its run.log in build/signoff/sram64x4/spec/BENCH/RUN/,
+as the sign-off runs them (eight at a time on this machine), and sum it over the runs of a bench.
+
+What was changed, with the measurement behind each step (`signoff sim` or ngspice on a copy of a
+sign-off run folder, at tt):
+
+- The amplifier went from 182 to 72 devices. The decode moved into the logic, the bias into one
+  shared block, and each binary group of legs became one device of the group's area, whose
+  mismatch is that of the separate units. The macro went from 3,336 to 2,926 devices and the
+  offset deck from 1,190 to 780.
+- The offset deck searches six steps before and after calibration instead of eight and seven, so
+  it clocks 22 cycles instead of 26.
+- The offset deck's tolerance went from reltol=1e-4 to 2e-4, with KLU. On two samples at tt this
+  took a run from 77 to 83 s down to 57 to 62 s and moved no searched offset by more than 0.5 mV.
+  KLU alone saved about 6% and left every figure unchanged. The default tolerance (1e-3) moved
+  offsets by up to 5 mV, and 4e-4 flipped one amplifier's code.
+- The read deck runs at reltol=5e-4 with KLU instead of 1e-4. At the default tolerance two of 25
+  mismatch runs stopped on a time step too small, and 5e-4 ran both in about 140 s.
+- The inputs of the whole-macro decks change with the falling clock edge instead of 1 ns after it,
+  which merges two clusters of time points a cycle.
+- A function bench at ss with reltol=2e-3 was only 7% faster than at the default, so the
+  bit-counting decks keep the default.
+
+`.ci/run` on a clean clone of dfdd170 (2026-12-25, 8 cores, nothing else running) gave:
+
+| Bench | Runs | CPU-minutes | First landing | Plan |
+|---|---|---|---|---|
+| offset | 100 | 90.7 | 232 | 60 |
+| read | 30 | 66.9 | 160 | 50 |
+| checkerboard | 5 | 63.3 | 92 | 50 |
+| trim, function, leak, bias | 12 | 5.9 | about 10 | 10 |
+| total | 147 | 227 | about 494 | 170, with 30 left for the estimator, model and flow |
+
+The sign-off itself took 29 minutes on 8 cores. It is still 27 CPU-minutes over the 200 budget, and
+the offset deck, at about 54 s a run, is the largest share. signoff/pending lists it as ci_time.
