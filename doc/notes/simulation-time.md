@@ -54,5 +54,6 @@ sign-off run folder, at tt):
 | trim, function, leak, bias | 12 | 5.9 | about 10 | 10 |
 | total | 147 | 227 | about 494 | 170, with 30 left for the estimator, model and flow |
 
-The sign-off itself took 29 minutes on 8 cores. It is still 27 CPU-minutes over the 200 budget, and
+The sign-off itself took 29 minutes on 8 cores. A second `.ci/run` on a clean clone of 444417b gave
+the same figures and summed 232 CPU-minutes. It is still 27 CPU-minutes over the 200 budget, and
 the offset deck, at about 54 s a run, is the largest share. signoff/pending lists it as ci_time.
