@@ -132,18 +132,24 @@ def energy_pj(waves, reads, edges, vdd):
     return worst
 
 
+def sense_fire(time, sae, edges, cycle, vdd):
+    """First time SAE crosses half the supply, rising, within the cycle."""
+    fires = [moment for moment in crossings(time, sae, vdd / 2) if edges[cycle] < moment < edges[cycle + 1]]
+    if not fires:
+        raise MeasureError(f"SAE does not fire in cycle {cycle}")
+    return fires[0]
+
+
 def bl_diff_mv(waves, reads, edges, vdd, bits=4, columns_per_bit=4):
     """Smallest and largest bitline differential of the read columns where SAE crosses half the supply."""
     time, sae = wave(waves, "time"), wave(waves, "v(xdut.sae)")
     found = []
     for cycle, word, _ in reads:
-        fires = [moment for moment in crossings(time, sae, vdd / 2) if edges[cycle] < moment < edges[cycle + 1]]
-        if not fires:
-            raise MeasureError(f"SAE does not fire in cycle {cycle}")
+        fire = sense_fire(time, sae, edges, cycle, vdd)
         for bit in range(bits):
             column = columns_per_bit * bit + (word & 3)
-            high = value_at(time, wave(waves, f"v(xdut.bl{column})"), fires[0])
-            low = value_at(time, wave(waves, f"v(xdut.blb{column})"), fires[0])
+            high = value_at(time, wave(waves, f"v(xdut.bl{column})"), fire)
+            low = value_at(time, wave(waves, f"v(xdut.blb{column})"), fire)
             found.append(abs(high - low) * 1e3)
     return min(found), max(found)
 
@@ -153,11 +159,8 @@ def wordline_at_sense_mv(waves, reads, edges, vdd):
     discharging its bitlines when it decides shows."""
     time, sae, worst = wave(waves, "time"), wave(waves, "v(xdut.sae)"), -math.inf
     for cycle, word, _ in reads:
-        fires = [moment for moment in crossings(time, sae, vdd / 2) if edges[cycle] < moment < edges[cycle + 1]]
-        if not fires:
-            raise MeasureError(f"SAE does not fire in cycle {cycle}")
         wordline = wave(waves, f"v(xdut.wl{word >> 2})")
-        worst = max(worst, value_at(time, wordline, fires[0]) * 1e3)
+        worst = max(worst, value_at(time, wordline, sense_fire(time, sae, edges, cycle, vdd)) * 1e3)
     return worst
 
 

@@ -256,10 +256,10 @@ xnec WEN read VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 xpea wen_s1 read VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.204p ps=3.08u pd=0.34u $ two in series into 10 fF
 xpec WEN clock_b wen_s1 VDD sg13_lv_pmos w=1.20u l=0.13u as=0.204p ad=0.408p ps=0.34u pd=3.08u $ as a, clock last
 
-* sense enable, clock and delayed and read
+* sense enable, clock and sense_delayed and read
 * The latches reopen at the falling edge and read can rise just after it, so clock must
 * reach this gate first. It does, by two stages.
-xnsa sae_b sense_delayed sae_s1 VSS sg13_lv_nmos w=0.90u l=0.13u as=0.153p ad=0.306p ps=0.34u pd=2.48u $ three in series into the 3u output stage, delayed nearest the output
+xnsa sae_b sense_delayed sae_s1 VSS sg13_lv_nmos w=0.90u l=0.13u as=0.153p ad=0.306p ps=0.34u pd=2.48u $ three in series into the 3u output stage, sense_delayed nearest the output
 xnsb sae_s1 clock sae_s2 VSS sg13_lv_nmos w=0.90u l=0.13u as=0.153p ad=0.153p ps=0.34u pd=0.34u $ as a
 xnsc sae_s2 read VSS VSS sg13_lv_nmos w=0.90u l=0.13u as=0.306p ad=0.153p ps=2.48u pd=0.34u $ as a
 xpsa sae_b read VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static
