@@ -7,7 +7,7 @@ VECTORS := $(BUILD)/vectors/function.vec $(BUILD)/vectors/checkerboard.vec $(BUI
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup demo test signoff check crossings clean
+.PHONY: all setup demo test signoff check crossings cell-sizing hold-figure clean
 
 all: $(LIBRARY) netlist/sram_array.sp netlist/sram_trim_logic.sp $(VECTORS)
 
@@ -57,6 +57,19 @@ crossings: all
 	signoff sim $(CROSSINGS) read trim leak bias --corner ss_cold,ff_low_hot,ss_bcs,ff_wcs --samples 0 --out $(BUILD)/crossings/corners
 	signoff sim $(CROSSINGS) offset --corner tt_low --samples 5 --at read_vdd=1.32 --out $(BUILD)/crossings/supply_up
 	signoff sim $(CROSSINGS) offset --corner tt_high --samples 5 --at read_vdd=1.08 --out $(BUILD)/crossings/supply_down
+	signoff sim signoff/sram64x4.toml mpfp --corner tt,sf,fs --at vdd=1.08 --at temp=105 --out $(BUILD)/crossings/hold_skew
+	signoff sim signoff/sram64x4.toml mpfp --corner ss,ff --at vdd=1.08 --at temp=-20 --out $(BUILD)/crossings/hold_cold
+	signoff sim signoff/sram64x4.toml mpfp --corner ff --at vdd=1.32 --at temp=105 --out $(BUILD)/crossings/hold_high
+
+# coordinate ascent of the cell's paired widths at ss and ff, 1.08 V, 105 C; doc/hold-margin.md records its path
+cell-sizing:
+	$(PYTHON) model/mpfp.py size --out $(BUILD)/sizing
+
+# the hold butterfly of the datasheet, from the mpfp run at ff of the last whole sign-off
+HOLD_RUN := $(BUILD)/signoff/sram64x4/spec/mpfp/ff_hold_y_0.08_temp_105_vdd_1.08
+hold-figure:
+	$(PYTHON) model/plot_butterfly.py $(HOLD_RUN)/butterfly.txt --out doc/figures/hold_butterfly.png \
+		--title "$${TITLE:?name the run that made $(HOLD_RUN)}"
 
 clean:
 	rm -rf $(BUILD)

@@ -68,7 +68,8 @@ Each of these commands does its own set-up (`tools/setup` installs what is missi
     make check    # build, run the project's tests, then signoff run on each configuration
 
 `make check` is what CI runs (`.ci/run`). The whole sign-off takes about 30 minutes on 8 cores and
-about 227 CPU-minutes. `make crossings` runs the crossings of the operating range, outside CI.
+about 227 CPU-minutes. `make crossings` runs the crossings of the operating range, outside CI,
+and `make cell-sizing` runs the width search of the cell (doc/hold-margin.md).
 
 ## Interface
 
@@ -93,6 +94,7 @@ DONE is high.
 | netlist/ | one hand-written subcircuit a block; `sram_array.sp` is written by `gen_array.py` and `sram_trim_logic.sp` by `gen_trim_logic.py` |
 | rtl/ | the calibration logic and its d_cosim top |
 | benches/ | ngspice decks, the stimulus generator and the waveform measurements |
+| model/ | the hold-failure estimator of the cell, its threshold-mismatch fit and its figure |
 | signoff/ | the sign-off configuration, its locked limits, the open items, and the crossings' configuration |
-| tests/ | unit tests of the measurements, the generators and the trim bench's search |
-| doc/ | the design review table and notes on design failures |
+| tests/ | unit tests of the measurements, the generators, the trim bench's search and the hold estimator |
+| doc/ | the hold margin of the cell, the design review table, and notes on design failures |
