@@ -69,8 +69,10 @@ def evaluate(expression, values):
             return -value if isinstance(node.op, ast.USub) else value
         if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
             left, right = walk(node.left), walk(node.right)
+            if isinstance(node.op, ast.Div) and right == 0:
+                raise CellError(f"the expression '{expression}' divides by zero")
             return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right,
-                    ast.Div: left / right if right else math.inf}[type(node.op)]
+                    ast.Div: left / right if right else 0.0}[type(node.op)]
         raise CellError(f"the expression '{expression}' holds more than numbers, names and + - * /")
 
     return walk(tree)
@@ -107,9 +109,9 @@ class Cell:
 
     def width_parameter(self, role):
         """The one header parameter that sets both devices of a role, so the pair moves together."""
-        names = {re.fullmatch(r"\{\s*(\w+)\s*\}", self.roles[side][role].params["w"].strip()) for side in SIDES}
-        found = {match.group(1).lower() for match in names if match}
-        if len(found) != 1 or any(match is None for match in names):
+        matches = [re.fullmatch(r"\{\s*(\w+)\s*\}", self.roles[side][role].params["w"].strip()) for side in SIDES]
+        found = {match.group(1).lower() for match in matches if match}
+        if len(found) != 1 or None in matches:
             raise CellError(f"the two {role} devices do not share one width parameter")
         return found.pop()
 

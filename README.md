@@ -24,8 +24,8 @@ calibration logic, which is SystemVerilog co-simulated through d_cosim and Veril
 
 ## Results
 
-Figures from `signoff run signoff/sram64x4.toml` in `.ci/run` on a clean clone of commit dfdd170,
-2026-12-25, each the worst over the row's corners and mismatch samples. `make check` runs the same
+Figures from `signoff run signoff/sram64x4.toml` in `.ci/run` on a clean clone of commit 55556db,
+2026-12-26, each the worst over the row's corners and mismatch samples. `make check` runs the same
 sign-off.
 
 | Row | Limit | Figure | Where |
@@ -34,22 +34,28 @@ sign-off.
 | checkerboard | 256 bits, 140 cycles at 200 MHz | 256 at every corner | all five corners |
 | read_mismatch | 8 bits, five seeds a corner | 8 in all 25 runs | all five corners |
 | read_access | at most 4.0 ns | 1.81 ns | ss |
-| read_energy | at most 1.5 pJ | 1.324 pJ | tt |
-| read_energy_trimmed (project) | at most 1.5 pJ, five seeds | 1.351 to 1.428 pJ | tt |
-| bl_swing (project) | at most 300 mV | 275 to 394 mV, missed at tt, ff, sf and fs | ff |
+| read_energy | at most 1.5 pJ | 1.321 pJ | tt |
+| read_energy_trimmed (project) | at most 1.5 pJ, five seeds | 1.346 to 1.424 pJ | tt |
+| bl_swing (project) | at most 300 mV | 261 to 377 mV, missed at tt, ff and fs | ff |
 | wordline_off_at_sense (project) | at most 120 mV | -4.3 mV | sf |
 | offset_trimmed | at most 5 mV, 20 seeds a corner | 4.125 mV over 100 runs | ss, sample 16 |
 | offset_untrimmed | reported | 1.5 to 21.5 mV | 100 runs |
 | trim_span | at least 50 mV | 53.6 mV | sf |
-| hold_leakage | at most 1 uA | 0.671 uA | ff, 105 C |
+| hold_leakage | at most 1 uA | 0.634 uA | ff, 105 C |
+| hold_fail | at most 1e-9 at Y = 80 mV | 1.0e-105 (beta 21.8 a side) | ff, 1.08 V, 105 C |
+| hold_fail_vs_mc | 0.5 to 2 | 0.74 and 0.78 | ss and ff |
+| hold_mc_failures | at least 20 | 54 and 50 of 2,000 | ss and ff |
 | trim_setup (project) | at least 1 ns | 2.84 ns | ff, sample 4 |
 | calibration_cycles (project) | at most 10 | 8 | every run |
 | trim_bias_startup (project) | at most 65 ns | 59.6 ns | ss |
 | fsm_bench, fsm_reset | 0 | 0 and 0 | Icarus |
 
 The bitline swing of a read is no longer the rail-to-rail swing of the first landing, but it is
-above the plan's 300 mV at four corners (design note "The read wordline pulse"). Runs at crossings
+above the plan's 300 mV at three corners (design note "The read wordline pulse"). Runs at crossings
 of the operating range, outside CI, are in doc/notes/crossings.md.
+
+The cell's widths were chosen by the hold-failure estimator, whose method, width search and
+margins at each corner are in doc/hold-margin.md.
 
 Figures are from the schematic with estimated wire loads; the array is not drawn yet. The open
 items, with their best figures and reasons, are listed in `signoff/pending`, which `make check`
@@ -67,8 +73,8 @@ Each of these commands does its own set-up (`tools/setup` installs what is missi
     make demo     # write eight words and read them back at typical, and print what was read
     make check    # build, run the project's tests, then signoff run on each configuration
 
-`make check` is what CI runs (`.ci/run`). The whole sign-off takes about 30 minutes on 8 cores and
-about 227 CPU-minutes. `make crossings` runs the crossings of the operating range, outside CI,
+`make check` is what CI runs (`.ci/run`). The whole sign-off takes about 32 minutes on 8 cores and
+about 246 CPU-minutes. `make crossings` runs the crossings of the operating range, outside CI,
 and `make cell-sizing` runs the width search of the cell (doc/hold-margin.md).
 
 ## Interface

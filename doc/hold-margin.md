@@ -49,7 +49,8 @@ bound holds.
 | every width | 0.15 to 0.50 um | kit minimum, and a cell area near the first cut |
 | hold leakage of one cell | at most 3 nA at ff, 1.32 V, 105 C | 1 uA for 256 cells |
 
-Starting from the first cut, the ascent took two moves:
+Starting from the first cut (`python3 model/mpfp.py size --start pd=0.30 pu=0.15 pg=0.20`, run on
+2026-12-26), the ascent took two moves, and `make cell-sizing` from the present widths makes none:
 
 | Move | pd (um) | pu (um) | pg (um) | Margin (mV) | Leakage (nA) |
 |---|---|---|---|---|---|
@@ -74,7 +75,8 @@ Kiureghian. A trial point where the margin falls below a quarter of Y is refused
 that has closed reads zero. The distance to that point is beta, and the estimate is
 P = Φ(−β_q0) + Φ(−β_q1).
 
-The figures below are from `signoff sim` on the working tree of the committed design (2026-12-26).
+The figures below and the butterfly are from `signoff run` in `.ci/run` on a clean clone of 55556db
+(2026-12-26).
 
 | Corner (1.08 V, 105 C) | Nominal margin (mV) | β_q0 | β_q1 | P_fail | Evaluations |
 |---|---|---|---|---|---|
@@ -100,13 +102,16 @@ whole millivolt. It then runs the estimator at that Y.
 | ss | 418 | 54 | 0.0270 | 0.0199 | 0.74 |
 | ff | 357 | 50 | 0.0250 | 0.0195 | 0.78 |
 
-Both ratios are inside the factor of 2 that the specification allows. With about 50 failures the
+Both ratios are inside the factor of 2 that the specification allows. The lobes fail about
+equally often (23 and 27 of the 50 failures at ff), while each beta predicts 19.5, so the estimate
+sits low on both lobes alike, not on one. With about 50 failures the
 Monte Carlo figure carries some 14% of sampling error. At ff with seeds 2, 3 and 4, run outside CI,
 the ratio came out 0.73, 1.19 and 0.77.
 
 ## Crossings
 
-The estimate was also run outside CI at the crossings of the operating range (`make crossings`).
+The estimate was also run outside CI at the crossings of the operating range, with the `signoff sim`
+lines of `make crossings`, on the design of 55556db.
 
 | Corner | Supply, temperature | Nominal margin (mV) | β | P_fail |
 |---|---|---|---|---|

@@ -10,7 +10,7 @@ wordline's voltage where SAE crosses half the supply (wl_at_sae_mv).
 ## What was run
 
 Each line is a read bench at the corners named (`signoff sim`, schematic, no mismatch unless
-samples are named). The last line is from `.ci/run` on a clean clone of dfdd170, at reltol=5e-4. The differential is the one at SAE on the read columns, the swing the largest
+samples are named). The last two lines are from `.ci/run` on clean clones of dfdd170 and 55556db, at reltol=5e-4. The differential is the one at SAE on the read columns, the swing the largest
 drop of any bitline of the row.
 
 | Wordline end | Differential (mV) | Largest swing (mV) | Notes |
@@ -25,6 +25,7 @@ drop of any bitline of the row.
 | stop at the row drivers, 6 fF, five samples at tt | 107 to 178 | 261 to 394 | tried and dropped, see below |
 | branch with 5 fF, five samples at tt | 124 to 194 | 277 to 398 | every sample reads; at sf the far wordline was still at 172 mV when SAE fired |
 | branch with 5 fF, SAE two stages later (the design) | 155 (ss) to 206 (ff); at least 100 over the 25 mismatch runs | 275 (ss) to 394 (ff); up to 528 over the mismatch runs | every run reads, far wordline at most -4 mV when SAE fires |
+| the same, cell resized by the hold estimator (pull-down 0.26 um, pull-up 0.16 um) | 148 (ss) to 197 (ff); at least 97 over the 25 mismatch runs | 261 (ss) to 377 (ff); up to 504 over the mismatch runs | every run reads, far wordline at most -4.3 mV when SAE fires |
 
 The first five lines ran on the first landing's amplifier and bias, the rest on the present
 amplifier.

@@ -57,3 +57,25 @@ sign-off run folder, at tt):
 The sign-off itself took 29 minutes on 8 cores. A second `.ci/run` on a clean clone of 444417b gave
 the same figures and summed 232 CPU-minutes. It is still 27 CPU-minutes over the 200 budget, and
 the offset deck, at about 54 s a run, is the largest share. signoff/pending lists it as ci_time.
+
+## The hold estimator
+
+The mpfp and mpfp_mc benches evaluate the cell's hold margins in batches, one ngspice process a
+batch, so their cost is the count of margin evaluations (one pair of half-cell sweeps each, 217
+points). Both first fit AVT from 2,000 single devices under one gate sweep, about 12 s a run. From
+`.ci/run` on a clean clone of 55556db (2026-12-26):
+
+| Bench | Corner | Evaluations | CPU-minutes |
+|---|---|---|---|
+| mpfp, both failure points at 80 mV | ss | 162 | 0.71 for both corners |
+| | ff | 128 | |
+| mpfp_mc, Monte Carlo | ss and ff | 2,000 each | 3.73 for both corners |
+| mpfp_mc, failure points at its own margin | ss and ff | 94 each | |
+
+The estimator needs 5 to 8% of the Monte Carlo's evaluations, and the two benches together take
+about 2.2 CPU-minutes a corner, against 10 in the plan.
+
+The same run summed 246 CPU-minutes over all benches: offset 97.3, read 71.0, checkerboard 66.6,
+mpfp and mpfp_mc 4.4, trim, function, leak and bias 6.8. The offset deck holds no cell and did not
+change since the runs above, yet took 7% longer in this run, so part of the 19 CPU-minutes over the
+run of dfdd170 is the spread between runs with eight at a time. It stays listed as ci_time.
