@@ -69,10 +69,15 @@ def evaluate(expression, values):
             return -value if isinstance(node.op, ast.USub) else value
         if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
             left, right = walk(node.left), walk(node.right)
-            if isinstance(node.op, ast.Div) and right == 0:
+            if isinstance(node.op, ast.Add):
+                return left + right
+            if isinstance(node.op, ast.Sub):
+                return left - right
+            if isinstance(node.op, ast.Mult):
+                return left * right
+            if right == 0:
                 raise CellError(f"the expression '{expression}' divides by zero")
-            return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right,
-                    ast.Div: left / right if right else 0.0}[type(node.op)]
+            return left / right
         raise CellError(f"the expression '{expression}' holds more than numbers, names and + - * /")
 
     return walk(tree)

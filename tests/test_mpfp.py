@@ -163,6 +163,7 @@ class CellNetlist(unittest.TestCase):
         self.assertIn("cannot read", self.garbled("wpd=0.30u", "wpd=0.3ou"))
         self.assertIn("not one", self.garbled(".subckt sram_cell", ".subckt sram_bitcell"))
         self.assertIn("cannot read", self.garbled("xpd0 Q QB VSS VSS", "xpd0 Q QB"))
+        self.assertIn("divides by zero", self.garbled("wpd=0.30u", "wpd={0.30u/0}"))
 
     def test_garbled_netlist_fails_the_bench(self):
         with tempfile.TemporaryDirectory() as folder:
