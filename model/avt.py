@@ -68,13 +68,6 @@ def with_seed(header, seed):
     return header.rstrip("\n") + f"\n.option seed={int(seed)}\n"
 
 
-def mismatch_header(header):
-    """Accepts a header that already carries the mismatch section as well as a plain one."""
-    if re.search(r"(?im)^\.lib\s+\S*cornerMOSlv\.lib\s+mos_(tt|ss|ff|sf|fs)_mismatch\s*$", header):
-        return header
-    return spice.with_mismatch(header)
-
-
 def node(kind, size, index):
     return f"{kind}{size}_{index}"
 
@@ -157,7 +150,7 @@ def spread(kind, gates, count):
 
 
 def fit_avt(header, workdir, seed=1, count=COUNT):
-    header = with_seed(mismatch_header(header), seed)
+    header = with_seed(spice.with_mismatch(header), seed)
     deck, vectors = build_deck(header, count)
     spice.run(deck, workdir, "avt")
     gates = read_gates(workdir, vectors)

@@ -450,7 +450,7 @@ def failure_points(margins, y, dimension=6, steps=DESCENT_STEPS, fd_step=FD_STEP
         batch = [points[side] + shrink[side] * length * moves[side][0] for side in moves for length in trials]
         values = evaluate(batch)
         for slot, side in enumerate(moves):
-            direction, weight, merit = moves[side]
+            _, weight, merit = moves[side]
             for index, length in enumerate(trials):
                 row = slot * len(trials) + index
                 margin = values[row, side]
@@ -601,8 +601,8 @@ def estimate_command(options):
         raise EstimateError("no failure margin: give --y or run under a row that sets hold_y")
     y = spice_number(str(y))
     circuit, fit = load_circuit(options.out, options.seed)
-    nominal = circuit.margins(np.zeros((1, 6)), tag="nominal")[0]
-    sweep, q_out, qb_out = circuit.vtc(np.zeros((1, 6)), tag="butterfly")
+    sweep, q_out, qb_out = circuit.vtc(np.zeros((1, 6)), tag="nominal")
+    nominal = lobe_margins(sweep, q_out[:, 0], qb_out[:, 0])
     np.savetxt(Path(options.out) / "butterfly.txt", np.column_stack([sweep, q_out[:, 0], qb_out[:, 0]]),
                header="sweep_v q_of_qb_v qb_of_q_v", fmt="%.6e")
     before = circuit.evaluations
@@ -636,12 +636,11 @@ def mc_command(options):
 
 
 def size_command(options):
-    from spice import kit_header
     cell = parse_cell(Path(options.netlist).read_text())
     workdir = Path(options.out)
-    corners = [Circuit(kit_header(process, options.temp, options.vdd), cell, 0.0, 0.0, workdir)
+    corners = [Circuit(spice.kit_header(process, options.temp, options.vdd), cell, 0.0, 0.0, workdir)
                for process in options.process]
-    leak_header = kit_header("ff", 105, 1.32)
+    leak_header = spice.kit_header("ff", 105, 1.32)
 
     def objective(widths):
         return [min(values) for values in zip(*[np.min(c.margins(np.zeros((len(widths), 6)), widths, tag="size"),

@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 KIT = "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -36,10 +38,13 @@ def kit_header(process="tt", temp=27.0, vdd=1.2, seed=1):
 
 
 def with_mismatch(header):
-    """The same header with the low-voltage MOS section swapped for its mismatch twin."""
-    pattern = re.compile(r"(?im)^(\.lib\s+\S*cornerMOSlv\.lib\s+)(mos_(?:tt|ss|ff|sf|fs))\s*$")
-    if len(pattern.findall(header)) != 1:
+    """The same header with the low-voltage MOS section swapped for its mismatch twin, if not already."""
+    pattern = re.compile(r"(?im)^(\.lib\s+\S*cornerMOSlv\.lib\s+)(mos_(?:tt|ss|ff|sf|fs))(_mismatch)?\s*$")
+    found = pattern.findall(header)
+    if len(found) != 1:
         raise SpiceError("the model header has no single cornerMOSlv.lib section to swap for its mismatch twin")
+    if found[0][2]:
+        return header
     return pattern.sub(r"\1\2_mismatch", header)
 
 
@@ -88,7 +93,6 @@ def read_table(path, columns, rows=None):
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"ngspice wrote no {path.name}")
-    import numpy as np
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:

@@ -66,8 +66,8 @@ class FitTest(unittest.TestCase):
 
     def test_mismatch_header_passes_through(self):
         header = ".lib /kit/cornerMOSlv.lib mos_ff_mismatch\n.temp 27\n"
-        self.assertEqual(avt.mismatch_header(header), header)
-        self.assertIn("mos_ss_mismatch", avt.mismatch_header(".lib /kit/cornerMOSlv.lib mos_ss\n"))
+        self.assertEqual(spice.with_mismatch(header), header)
+        self.assertIn("mos_ss_mismatch", spice.with_mismatch(".lib /kit/cornerMOSlv.lib mos_ss\n"))
 
 
 class DeckTest(unittest.TestCase):

@@ -54,14 +54,15 @@ Starting from the first cut (`python3 model/mpfp.py size --start pd=0.30 pu=0.15
 
 | Move | pd (um) | pu (um) | pg (um) | Margin (mV) | Leakage (nA) |
 |---|---|---|---|---|---|
-| start | 0.30 | 0.15 | 0.20 | 384.5 | 2.62 |
+| start | 0.30 | 0.15 | 0.20 | 384.2 | 2.62 |
 | pd -0.04 | 0.26 | 0.15 | 0.20 | 386.5 | 2.50 |
-| pu +0.01 | 0.26 | 0.16 | 0.20 | 387.9 | 2.48 |
+| pu +0.01 | 0.26 | 0.16 | 0.20 | 387.7 | 2.48 |
 
 A narrower pull-down and a wider pull-up both raise the switching point of each half towards
 VDD/2, which opens both lobes. The pass gate is off in hold, so its width moved the margin at ff by
-0.1 mV between 0.15 and 0.40 um, and the ascent cannot widen it to make room for a wider pull-up. It stops with the
-pull-down at the read bound and the pull-up at the write bound. The gain is small (3.4 mV), but the
+0.01 mV between 0.15 and 0.40 um, and the ascent cannot widen it to make room for a wider
+pull-up. It stops with the pull-down at the read bound and the pull-up at the write bound. The gain
+is small (3.5 mV), but the
 cell leaks less, and it still reads and writes at every corner (read bench at the five corners
 and checkerboard at ff, fs and sf, run before the sign-off).
 
