@@ -7,9 +7,12 @@ VECTORS := $(BUILD)/vectors/function.vec $(BUILD)/vectors/checkerboard.vec $(BUI
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup demo test signoff check crossings cell-sizing hold-figure clean
+LAYOUT := $(BUILD)/gds/sram_array.gds
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: $(LIBRARY) netlist/sram_array.sp netlist/sram_trim_logic.sp $(VECTORS)
+.PHONY: all setup demo test signoff check layout layout-figures crossings cell-sizing hold-figure clean
+
+all: $(LIBRARY) netlist/sram_array.sp netlist/sram_trim_logic.sp benches/leak.sp $(VECTORS) layout
 
 setup:
 	tools/setup
@@ -30,6 +33,21 @@ netlist/sram_array.sp: netlist/gen_array.py netlist/sram_cell.sp
 
 netlist/sram_trim_logic.sp: netlist/gen_trim_logic.py
 	$(PYTHON) netlist/gen_trim_logic.py
+
+benches/leak.sp: benches/gen_leak.py
+	$(PYTHON) benches/gen_leak.py
+
+# The drawn array, always redrawn (a few seconds), so that a patched script is never hidden by an older GDS.
+layout: netlist/sram_array.sp
+	mkdir -p $(dir $(LAYOUT))
+	rm -f $(LAYOUT)
+	klayout -zz -r layout/sram_array.py -rd output=$(LAYOUT) > $(BUILD)/gds/sram_array.log 2>&1 \
+		|| { tail -20 $(BUILD)/gds/sram_array.log; exit 1; }
+	test -s $(LAYOUT)
+
+# the layout pictures of the datasheet
+layout-figures: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT) -rd out=doc/figures
 
 $(VECTORS) &: benches/make_vectors.py
 	mkdir -p $(BUILD)

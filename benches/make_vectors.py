@@ -76,7 +76,14 @@ def initial_state(seed):
     return [[generator.randint(0, 1) for _ in range(COLUMNS)] for _ in range(ROWS)]
 
 
-def write(name, folder, instance, seed):
+def cell_node(instance, row, column, name, names):
+    """A cell's inner node. The sign-off renames xdut.x1.n to xdut.x1_n only below an instance that the
+    deck places itself, not below the array inside sram64x4, so the extracted name is written here."""
+    cell = f"{instance}.xarray.xr{row}c{column}"
+    return f"v({cell}_{name})" if names == "extracted" else f"v({cell}.{name})"
+
+
+def write(name, folder, instance, seed, names="extracted"):
     sequence = SEQUENCES[name]()
     lines, cycles = vector_lines(sequence)
     folder.mkdir(parents=True, exist_ok=True)
@@ -97,8 +104,8 @@ def write(name, folder, instance, seed):
     for row in range(ROWS):
         for column in range(COLUMNS):
             high = state[row][column]
-            cell = f"v({instance}.xarray.xr{row}c{column}"
-            ic.append(f".ic {cell}.q)={'{vdd}' if high else '0'} {cell}.qb)={'0' if high else '{vdd}'}")
+            q, qb = (cell_node(instance, row, column, node, names) for node in ("q", "qb"))
+            ic.append(f".ic {q}={'{vdd}' if high else '0'} {qb}={'0' if high else '{vdd}'}")
     (folder / f"{name}_ic.sp").write_text("\n".join(ic) + "\n")
     return cycles
 
@@ -109,12 +116,14 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder for the vector, expect and .ic files")
     parser.add_argument("--instance", default="xdut", help="instance name of sram64x4 in the deck")
     parser.add_argument("--seed", type=int, default=7, help="seed of the power-up state")
+    parser.add_argument("--names", choices=("extracted", "schematic"), default="extracted",
+                        help="inner node names of the array: the extracted layout's, or the schematic's for --schematic runs")
     options = parser.parse_args(argv)
     folder = Path(options.out)
     if not folder.parent.is_dir():
         sys.exit(f"make_vectors.py: the folder {folder.parent} does not exist")
     for name in options.bench:
-        cycles = write(name, folder, options.instance, options.seed)
+        cycles = write(name, folder, options.instance, options.seed, options.names)
         print(f"{name}: {cycles} cycles, {cycles * PERIOD_NS + FIRST_EDGE_NS:.0f} ns")
 
 

@@ -1,5 +1,6 @@
 """The committed generated netlists are what their generators write, and the generators refuse bad input."""
 
+import re
 import subprocess
 import sys
 import tempfile
@@ -53,7 +54,42 @@ class TrimLogicNetlist(unittest.TestCase):
         self.assertIn("/nonexistent/folder", done.stderr)
 
 
+class LeakDeck(unittest.TestCase):
+    def test_committed_deck_is_current(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = run(ROOT / "benches/gen_leak.py", "-o", Path(folder) / "leak.sp")
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertEqual(Path(folder, "leak.sp").read_text(), (ROOT / "benches/leak.sp").read_text())
+
+    def test_every_cell_is_set_and_counted_once(self):
+        text = (ROOT / "benches/leak.sp").read_text()
+        ic = re.findall(r"v\(xarr\.xr(\d+)c(\d+)\.q\)=(\{vdd\}|0)", text)
+        self.assertEqual(len(ic), 256)
+        self.assertEqual(len(set(ic)), 256)
+        counted = re.findall(r"\(v\(xarr\.xr(\d+)c(\d+)\.q\)\[last\] (gt|lt) ", text)
+        self.assertEqual(len(set((row, column) for row, column, _ in counted)), 256)
+        # the state that the .ic sets is the state that the count expects
+        expected = {(row, column): ("gt" if value == "{vdd}" else "lt") for row, column, value in ic}
+        self.assertEqual({(row, column): test for row, column, test in counted}, expected)
+        self.assertEqual(expected["0", "0"], "gt")
+        self.assertEqual(expected["0", "1"], "lt")
+
+    def test_missing_output_folder(self):
+        done = run(ROOT / "benches/gen_leak.py", "-o", "/nonexistent/folder/leak.sp")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("/nonexistent/folder", done.stderr)
+
+
 class Vectors(unittest.TestCase):
+    def test_inner_node_names(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for names, node in (("extracted", "v(xdut.xarray.xr15c3_q)"), ("schematic", "v(xdut.xarray.xr15c3.q)")):
+                done = run(ROOT / "benches/make_vectors.py", "read", "--out", folder, "--names", names)
+                self.assertEqual(done.returncode, 0, done.stderr)
+                text = Path(folder, "read_ic.sp").read_text()
+                self.assertEqual(text.count(node), 1)
+                self.assertEqual(len(re.findall(r"xr\d+c\d+[._]q\)", text)), 256)
+
     def test_missing_folder(self):
         done = run(ROOT / "benches/make_vectors.py", "function", "--out", "/nonexistent/folder/vectors")
         self.assertNotEqual(done.returncode, 0)

@@ -57,14 +57,17 @@ of the operating range, outside CI, are in doc/notes/crossings.md.
 The cell's widths were chosen by the hold-failure estimator, whose method, width search and
 margins at each corner are in doc/hold-margin.md.
 
-Figures are from the schematic with estimated wire loads; the array is not drawn yet. The open
-items, with their best figures and reasons, are listed in `signoff/pending`, which `make check`
-prints before the sign-off.
+The array is drawn (doc/layout.md), and every bench that holds it simulates its extraction
+(capacitance only); the other blocks are schematics with estimated wire loads.
+`signoff run signoff/sram_array.toml` judges the drawn array alone: DRC, LVS and its hold leakage.
+The open items, with their best figures and reasons, are listed in `signoff/pending`, which
+`make check` prints before the sign-off.
 
 ## Getting started
 
 The sign-off needs the tested command `signoff` (on this machine's PATH), ngspice 45 with
-`vlnggen`, Verilator, Icarus Verilog, Python 3 with NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last
+`vlnggen`, Verilator, Icarus Verilog, KLayout (the program and its Python module), Magic, netgen,
+Python 3 with NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
@@ -75,7 +78,8 @@ Each of these commands does its own set-up (`tools/setup` installs what is missi
 
 `make check` is what CI runs (`.ci/run`). The whole sign-off takes about 32 minutes on 8 cores and
 about 246 CPU-minutes. `make crossings` runs the crossings of the operating range, outside CI,
-and `make cell-sizing` runs the width search of the cell (doc/hold-margin.md).
+`make cell-sizing` runs the width search of the cell (doc/hold-margin.md), and `make layout`
+draws the array into build/gds/ (`make layout-figures` redraws the pictures of doc/layout.md).
 
 ## Interface
 
@@ -98,9 +102,10 @@ DONE is high.
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a block; `sram_array.sp` is written by `gen_array.py` and `sram_trim_logic.sp` by `gen_trim_logic.py` |
+| layout/ | the script that draws the cell and the array, our LU.b and wide-metal rule count, and the layout pictures |
 | rtl/ | the calibration logic and its d_cosim top |
-| benches/ | ngspice decks, the stimulus generator and the waveform measurements |
+| benches/ | ngspice decks, the stimulus generator and the waveform measurements; `leak.sp` is written by `gen_leak.py` |
 | model/ | the hold-failure estimator of the cell, its threshold-mismatch fit and its figure |
-| signoff/ | the sign-off configuration, its locked limits, the open items, and the crossings' configuration |
-| tests/ | unit tests of the measurements, the generators, the trim bench's search and the hold estimator |
-| doc/ | the hold margin of the cell, the design review table, and notes on design failures |
+| signoff/ | the sign-off configurations of the macro and of the drawn array, the locked limits, the open items, and the crossings' configuration |
+| tests/ | unit tests of the measurements, the generators, the trim bench's search, the hold estimator, the drawn array and the rule count |
+| doc/ | the hold margin of the cell, the drawn array, the design review table, and notes on design failures |
