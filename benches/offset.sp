@@ -7,7 +7,7 @@ sram64x4 offset: four amplifiers through the mux, untrimmed, then calibrated fro
 vdd vdd 0 {vdd}
 
 * clock and inputs through 1 kOhm; address 3 selects column 3 of each bit
-vclk clk_source 0 pulse(0 {vdd} 15n 50p 50p 2.45n 5n)
+vclk clk_source 0 pulse(0 {vdd} 35n 50p 50p 2.45n 5n)
 rclk clk_source clk 1k
 vhigh high 0 {vdd}
 vlow low 0 0
@@ -113,8 +113,10 @@ xcblb14 blb14 0 cparasitic c={cbitline}
 xcblb15 blb15 0 cparasitic c={cbitline}
 
 * A tolerance of 2e-4 keeps the searched offsets within 0.5 mV of a run at 1e-4, and KLU is faster on
-* this deck. The default tolerance moved them by up to 5 mV.
-.options reltol=2e-4 klu
+* this deck. The default tolerance moved them by up to 5 mV. vntol and abstol only end the Newton
+* iterations sooner on nodes and currents near zero. They save about 7% of the iterations and moved
+* the searched offsets by less than 0.06 mV.
+.options reltol=2e-4 klu vntol=1e-4 abstol=1e-9
 
 * Supply of the trimmed search. A crossing run sets it apart from vdd, and the deck then moves the
 * supply after calibration and waits eight cycles for the trim bias before it searches again.
@@ -122,10 +124,15 @@ xcblb15 blb15 0 cparasitic c={cbitline}
 .csparam read_supply={read_vdd}
 .csparam calibration_supply={vdd}
 
-* Each search step sets the differential 0.5 ns after a falling edge, and reads Q one cycle later.
-* The clock starts at 15 ns, after the trim bias has mostly settled. Cycles 1 to 6 search the
-* untrimmed offset with RST_N low. RST_N is released at 48 ns, calibration ends at about 88 ns, and
-* cycles 17 to 22 search the trimmed offset.
+* Each search step sets the differential 2 ns before a rising edge, and reads Q 3 ns after it. The
+* clock starts at 35 ns, and cycles 1 to 6 search the untrimmed offset. RST_N is released at 48 ns,
+* so the synchroniser runs during cycles 4 to 6 and CAL rises at 62.5 ns, after the last untrimmed
+* decision. Calibration takes cycles 7 to 11 and raises DONE at 87.5 ns. The clock then skips the
+* edge at 90 ns, and cycles 12 to 17 search the trimmed offset from 95 ns.
+* A clock cycle costs about 130 time points and an idle nanosecond about one, so the deck idles
+* rather than run cycles that search nothing. Calibration and the trimmed search keep their times
+* because the trim bias is still settling then: calibrating 15 ns earlier changed a code at ss, and
+* searching right after DONE moved trimmed offsets by up to 0.75 mV.
 .control
 save v(vdd) v(clk) v(rst_n) v(done) v(sae) v(q0) v(q1) v(q2) v(q3)
 + v(en_zero0_0) v(en_zero0_1) v(en_zero0_2) v(en_zero0_3) v(en_zero0_half) v(en_one0_0) v(en_one0_1) v(en_one0_2) v(en_one0_3) v(en_one0_half)
@@ -135,7 +142,7 @@ save v(vdd) v(clk) v(rst_n) v(done) v(sae) v(q0) v(q1) v(q2) v(q3)
 let crossing = abs(read_supply - calibration_supply) gt 1e-3
 let settle = 40e-9 * crossing
 let stop_time = 125e-9 + settle
-stop when time > 18n
+stop when time > 33n
 tran 1n $&stop_time uic
 let supply = v(vdd)[length(v(vdd)) - 1]
 * the read common mode, VDD less half the design differential
@@ -159,7 +166,7 @@ while step lt 6
   alter vblb11 dc = blb[2]
   alter vbl15 dc = bl[3]
   alter vblb15 dc = blb[3]
-  let pause = 23e-9 + 5e-9 * step
+  let pause = 38e-9 + 5e-9 * step
   delete all
   stop when time > $&pause
   resume
@@ -170,13 +177,16 @@ while step lt 6
   let decide = q gt supply / 2
   let hi = decide * mid + (1 - decide) * hi
   let lo = decide * lo + (1 - decide) * mid
+  * release RST_N after the third read
+  if step eq 2
+    alter vreset dc = supply
+  end
   let step = step + 1
 end
 let untrimmed = (lo + hi) / 2
 let untrimmed_inside = (vecmax(hi) lt 0.999 * range) * (vecmin(lo) gt -0.999 * range)
 
-* release reset with the bitlines back at VDD, and calibrate
-alter vreset dc = supply
+* calibrate with the bitlines back at VDD
 alter vbl3 dc = supply
 alter vblb3 dc = supply
 alter vbl7 dc = supply
@@ -185,6 +195,12 @@ alter vbl11 dc = supply
 alter vblb11 dc = supply
 alter vbl15 dc = supply
 alter vblb15 dc = supply
+delete all
+stop when time > 88n
+resume
+
+* no clock edge at 90 ns
+alter @vclk[pulse] = [ 0 $&supply 95n 50p 50p 2.45n 5n ]
 delete all
 stop when time > 93n
 resume
@@ -196,7 +212,7 @@ if crossing
   alter vdd dc = supply
   alter vhigh dc = supply
   alter vreset dc = supply
-  alter @vclk[pulse] = [ 0 $&supply 15n 50p 50p 2.45n 5n ]
+  alter @vclk[pulse] = [ 0 $&supply 35n 50p 50p 2.45n 5n ]
   alter vbl3 dc = supply
   alter vblb3 dc = supply
   alter vbl7 dc = supply
@@ -242,8 +258,6 @@ while step lt 6
 end
 let trimmed = (lo + hi) / 2
 let trimmed_inside = (vecmax(hi) lt 0.999 * range) * (vecmin(lo) gt -0.999 * range)
-delete all
-resume
 
 let untrimmed_mv = 1000 * vecmax(abs(untrimmed))
 let trimmed_mv = 1000 * vecmax(abs(trimmed))

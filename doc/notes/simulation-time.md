@@ -79,3 +79,74 @@ The same run summed 246 CPU-minutes over all benches: offset 97.3, read 71.0, ch
 mpfp and mpfp_mc 4.4, trim, function, leak and bias 6.8. The offset deck holds no cell and did not
 change since the runs above, yet took 7% longer in this run, so part of the 19 CPU-minutes over the
 run of dfdd170 is the spread between runs with eight at a time. It stays listed as ci_time.
+
+## The offset deck clocks only the cycles that search
+
+A run of the offset deck spends 97% of its time in the transient, and nearly all of that in loading
+the PSP devices: about 3.4 ms a Newton iteration, four iterations a time point, and nearly a quarter
+of the time points rejected. Its cost therefore follows its time points. A clock cycle takes about
+130 of them, because the amplifiers, the control and the trim logic switch at both edges, while an
+idle nanosecond takes about one. The old deck clocked 22 cycles, and five of them searched nothing.
+Counted on tt sample 1:
+
+| Span | Old deck | Time points | New deck | Time points |
+|---|---|---|---|---|
+| Before the first search edge | 0 to 18 ns, one edge | 185 | 0 to 33 ns, no edge | 89 |
+| Untrimmed search | 6 cycles | 788 | 6 cycles | 797 |
+| Reset synchroniser | 3 cycles | 390 | within the untrimmed search | 0 |
+| Calibration | 5 cycles | 645 | 5 cycles | 649 |
+| DONE to the trimmed search | 1 cycle | 134 | no edge | 23 |
+| Trimmed search | 6 cycles | 811 | 6 cycles | 814 |
+| After the last read | 2 ns | 18 | none | 0 |
+| Total | 22 cycles | 2,971 | 17 cycles | 2,372 |
+
+The deck changed in three ways:
+
+- The clock starts at 35 ns, and RST_N is released at 48 ns during the untrimmed search, so the
+  synchroniser runs in its last three cycles. CAL rises at 62.5 ns, after the last untrimmed
+  decision. The run stops at the last trimmed read.
+- The clock skips its edge at 90 ns. The trimmed search still starts 7.5 ns after DONE, but with no
+  decision to simulate in between.
+- vntol=1e-4 and abstol=1e-9 end the Newton iterations sooner on nodes and currents near zero, which
+  saves about 7% of them.
+
+Calibration (65 to 85 ns) and the trimmed search (95 to 120 ns) keep their times, because the trim
+bias is still settling then. At tt it sits 5 mV below its final value at 60 ns and recovers from the
+leg switching until about 120 ns. A calibration 15 ns earlier changed one code at ss, and one 20 ns
+earlier a code at tt. A trimmed search that began right after DONE moved trimmed offsets by
+0.25 mV on three of twelve amplifiers at ss and fs, and by 0.75 mV on one when the untrimmed search
+had moved as well.
+
+Other settings were measured on tt sample 1 and left out:
+
+- method=trap took 28% fewer time points but moved offsets by 1 mV.
+- chgtol=1e-13 took 58% fewer and moved offsets by up to 8 mV. For charges below chgtol, ngspice
+  scales the allowed truncation error by chgtol instead of by the charge, so chgtol sets the time
+  step here as much as reltol does.
+- maxord=3 changed nothing, since ngspice raises the order of gear only to 2, and neither did itl4.
+- Everything outside the transient, parsing the kit's libraries and writing waves.txt included,
+  takes under 2 s of a run.
+
+We ran the old and the new deck side by side with ngspice, on copies of the same `signoff sim` run
+folders, so that both saw the same load:
+
+| Corner | Runs | CPU s a run, old | CPU s a run, new | Iterations a run, old | Iterations a run, new |
+|---|---|---|---|---|---|
+| tt | 3 | 55.1 | 42.6 | 15,500 | 11,540 |
+| ss | 4 | 57.1 | 43.3 | 15,220 | 11,330 |
+| sf | 2 | 58.5 | 43.8 | 16,400 | 12,180 |
+| fs | 3 | 59.6 | 42.3 | 15,340 | 11,520 |
+
+Every run took 24 to 26% fewer iterations, and the twelve took 25% less CPU time in sum. At that
+rate the offset bench drops from 97 to about 73 CPU-minutes and the sign-off to about 221, still
+over the budget.
+
+The figures were compared on 18 runs of `signoff sim`, three samples at tt, ss, sf and fs and three
+more at ss and fs with `--seed 7`. Every trim code, calibration_cycles and untrimmed_mv stayed the
+same, trim_setup_ns moved by at most 0.0001 ns, and trimmed_mv moved by 0.25 mV on one run (fs
+sample 1). Single amplifiers did move by one search step: four of 72 untrimmed offsets by 1 mV, and
+nine trimmed offsets by 0.25 mV, six of them between +0.125 and -0.125 mV. A search of twelve steps
+shows why. Moving the untrimmed search from 20 to 35 ns shifts an offset by up to 0.05 mV at ss and
+fs (none at tt), and the Newton tolerances by up to 0.06 mV, so an amplifier that close to a step
+edge reads one step away. A full sign-off can therefore report untrimmed_mv 1 mV apart from the old
+deck on a few runs.
