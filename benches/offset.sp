@@ -113,10 +113,9 @@ xcblb14 blb14 0 cparasitic c={cbitline}
 xcblb15 blb15 0 cparasitic c={cbitline}
 
 * A tolerance of 2e-4 keeps the searched offsets within 0.5 mV of a run at 1e-4, and KLU is faster on
-* this deck. The default tolerance moved them by up to 5 mV. vntol and abstol only end the Newton
-* iterations sooner on nodes and currents near zero. They save about 7% of the iterations and moved
-* the searched offsets by less than 0.06 mV.
-.options reltol=2e-4 klu vntol=1e-4 abstol=1e-9
+* this deck. The default tolerance moved them by up to 5 mV. vntol and abstol stay at their defaults:
+* looser ones once stepped over a clock edge and fired SAE 0.46 ns early.
+.options reltol=2e-4 klu
 
 * Supply of the trimmed search. A crossing run sets it apart from vdd, and the deck then moves the
 * supply after calibration and waits eight cycles for the trim bias before it searches again.

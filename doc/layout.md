@@ -75,6 +75,28 @@ wordline is 70% heavier, because a VSS line runs 0.32 um from it on Metal3 on ea
 whole row. Device junctions and gates are in the device models in both cases, and the extraction
 adds the cell's own Q and QB wiring (about 0.65 fF each), which the schematic had left out.
 
+The clean-clone sign-off of 7fec6df was the first on the extraction. Against the run of 55556db
+on the schematic, checkerboard stayed at 256 at every corner, read access moved by under 1% (1.81 ns
+at ss), read energy fell by 1% (1.307 pJ at tt), and the hold leakage by 0.3%. The figure that
+moved by more than 10% is the largest bitline swing of a read:
+
+| Corner | Schematic, 55556db | Extracted, 7fec6df |
+|---|---|---|
+| tt | 301.3 mV | 270.3 mV |
+| ss | 261.4 mV | 270.8 mV |
+| ff | 377.2 mV | 317.2 mV |
+| sf | 297.6 mV | 312.2 mV |
+| fs | 326.4 mV | 290.6 mV |
+| worst of the 25 mismatch runs | 503.8 mV | 425.7 mV |
+
+Two changes pull against each other. The bitline is 17% lighter, which raises the swing for the
+same cell current. The read wordline pulse is only about 150 ps wide at the far end of the row, and
+the heavier extracted wordline lowers its peak there (1.07 V against 1.18 V at tt, from the read
+runs' waves), which cuts the cell current. We read the table as the second winning where the pulse
+is short (tt, ff and fs) and the first where the slower decoder gives a wider one (ss and sf); the
+pulse width at ss and sf was not measured. The far wordline also falls later, so it sits at up to
+11 mV when SAE fires (sf), where the schematic had it below 0 V, against a limit of 120 mV.
+
 The offset bench holds no array. Its bitline sources drive a fixed 30 fF stand-in through 1 kOhm,
 which is kept as the larger load.
 

@@ -100,15 +100,20 @@ Counted on tt sample 1:
 | After the last read | 2 ns | 18 | none | 0 |
 | Total | 22 cycles | 2,971 | 17 cycles | 2,372 |
 
-The deck changed in three ways:
+The deck changed in two ways:
 
 - The clock starts at 35 ns, and RST_N is released at 48 ns during the untrimmed search, so the
   synchroniser runs in its last three cycles. CAL rises at 62.5 ns, after the last untrimmed
   decision. The run stops at the last trimmed read.
 - The clock skips its edge at 90 ns. The trimmed search still starts 7.5 ns after DONE, but with no
   decision to simulate in between.
-- vntol=1e-4 and abstol=1e-9 end the Newton iterations sooner on nodes and currents near zero, which
-  saves about 7% of them.
+
+A third step, vntol=1e-4 and abstol=1e-9, ended the Newton iterations sooner on nodes and currents
+near zero and saved about 7% of them. It was taken out again after the clean-clone sign-off of
+7fec6df: in fs sample 17 ngspice then stepped from 75.0 to 75.11 ns over the 50 ps clock edge, and
+SAE rose with the clock instead of through its delay chain, 0.46 ns early, so trim_setup read
+2.54 ns instead of 3.00. The same run folder rerun with the default vntol and abstol resolved the
+edge and read 3.00 ns again.
 
 Calibration (65 to 85 ns) and the trimmed search (95 to 120 ns) keep their times, because the trim
 bias is still settling then. At tt it sits 5 mV below its final value at 60 ns and recovers from the
@@ -117,7 +122,7 @@ earlier a code at tt. A trimmed search that began right after DONE moved trimmed
 0.25 mV on three of twelve amplifiers at ss and fs, and by 0.75 mV on one when the untrimmed search
 had moved as well.
 
-Other settings were measured on tt sample 1 and left out:
+Other settings were measured on tt sample 1 and left out as well:
 
 - method=trap took 28% fewer time points but moved offsets by 1 mV.
 - chgtol=1e-13 took 58% fewer and moved offsets by up to 8 mV. For charges below chgtol, ngspice
@@ -137,9 +142,9 @@ folders, so that both saw the same load:
 | sf | 2 | 58.5 | 43.8 | 16,400 | 12,180 |
 | fs | 3 | 59.6 | 42.3 | 15,340 | 11,520 |
 
-Every run took 24 to 26% fewer iterations, and the twelve took 25% less CPU time in sum. At that
-rate the offset bench drops from 97 to about 73 CPU-minutes and the sign-off to about 221, still
-over the budget.
+Every run took 24 to 26% fewer iterations, and the twelve took 25% less CPU time in sum, with the
+Newton tolerances included. In the clean-clone sign-off of 7fec6df the offset bench took 73.9
+CPU-minutes against 97.3 before; without the tolerance step we expect about 79.
 
 The figures were compared on 18 runs of `signoff sim`, three samples at tt, ss, sf and fs and three
 more at ss and fs with `--seed 7`. Every trim code, calibration_cycles and untrimmed_mv stayed the
@@ -149,4 +154,24 @@ nine trimmed offsets by 0.25 mV, six of them between +0.125 and -0.125 mV. A sea
 shows why. Moving the untrimmed search from 20 to 35 ns shifts an offset by up to 0.05 mV at ss and
 fs (none at tt), and the Newton tolerances by up to 0.06 mV, so an amplifier that close to a step
 edge reads one step away. A full sign-off can therefore report untrimmed_mv 1 mV apart from the old
-deck on a few runs.
+deck on a few runs. These figure comparisons were made with the Newton tolerances in place.
+
+## The drawn array
+
+The clean-clone sign-off of 7fec6df (2026-12-26, 8 cores) was the first on the extracted array.
+Summed over its run folders it took 237.5 CPU-minutes:
+
+| Bench | Runs | CPU-minutes | Run of 55556db |
+|---|---|---|---|
+| read | 30 | 78.2 | 71.0 |
+| checkerboard | 5 | 74.7 | 66.6 |
+| offset | 100 | 73.9 | 97.3 |
+| mpfp and mpfp_mc | 4 | 4.0 | 4.4 |
+| function, trim, bias, leak, fsm, rules | 14 | 6.6 | 6.8 |
+| sram_array's leak | 1 | 0.1 | |
+| total | 154 | 237.5 | 246 |
+
+The read and checkerboard decks hold the array, and both took 10 to 12% longer on its extraction,
+which couples every line to its neighbours through about 4,900 capacitors. The array's DRC, LVS
+and extraction take under half a minute. The sign-off is still about 38 CPU-minutes over the
+budget of 200, and stays listed as ci_time.
