@@ -24,9 +24,10 @@ calibration logic, which is SystemVerilog co-simulated through d_cosim and Veril
 
 ## Results
 
-Figures from `signoff run signoff/sram64x4.toml` in `.ci/run` on a clean clone of commit 55556db,
-2026-12-26, each the worst over the row's corners and mismatch samples. `make check` runs the same
-sign-off.
+Figures from `signoff run` on signoff/sram64x4.toml and signoff/sram_array.toml in `.ci/run` on a
+clean clone of commit 8e9240e, 2026-12-26, each the worst over the row's corners and mismatch
+samples. Every bench that holds the array simulates its extracted layout; the other blocks are
+schematics. `make check` runs the same sign-off.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -34,14 +35,14 @@ sign-off.
 | checkerboard | 256 bits, 140 cycles at 200 MHz | 256 at every corner | all five corners |
 | read_mismatch | 8 bits, five seeds a corner | 8 in all 25 runs | all five corners |
 | read_access | at most 4.0 ns | 1.81 ns | ss |
-| read_energy | at most 1.5 pJ | 1.321 pJ | tt |
-| read_energy_trimmed (project) | at most 1.5 pJ, five seeds | 1.346 to 1.424 pJ | tt |
-| bl_swing (project) | at most 300 mV | 261 to 377 mV, missed at tt, ff and fs | ff |
-| wordline_off_at_sense (project) | at most 120 mV | -4.3 mV | sf |
+| read_energy | at most 1.5 pJ | 1.307 pJ | tt |
+| read_energy_trimmed (project) | at most 1.5 pJ, five seeds | 1.332 to 1.408 pJ | tt |
+| bl_swing (project) | at most 300 mV | 270 to 317 mV, missed at ff and sf | ff |
+| wordline_off_at_sense (project) | at most 120 mV | 11.0 mV | sf |
 | offset_trimmed | at most 5 mV, 20 seeds a corner | 4.125 mV over 100 runs | ss, sample 16 |
 | offset_untrimmed | reported | 1.5 to 21.5 mV | 100 runs |
 | trim_span | at least 50 mV | 53.6 mV | sf |
-| hold_leakage | at most 1 uA | 0.634 uA | ff, 105 C |
+| hold_leakage | at most 1 uA | 0.632 uA | ff, 105 C |
 | hold_fail | at most 1e-9 at Y = 80 mV | 1.0e-105 (beta 21.8 a side) | ff, 1.08 V, 105 C |
 | hold_fail_vs_mc | 0.5 to 2 | 0.74 and 0.78 | ss and ff |
 | hold_mc_failures | at least 20 | 54 and 50 of 2,000 | ss and ff |
@@ -49,10 +50,14 @@ sign-off.
 | calibration_cycles (project) | at most 10 | 8 | every run |
 | trim_bias_startup (project) | at most 65 ns | 59.6 ns | ss |
 | fsm_bench, fsm_reset | 0 | 0 and 0 | Icarus |
+| latchup_ties, wide_metal_space (project) | 0 | 0 and 0 | the drawn array |
+| sram_array: DRC, LVS | no error, a match | clean, matched | the drawn array |
+| array_hold_leakage, array_cells_held (project) | at most 1 uA, 256 | 0.632 uA, 256 | ff, 105 C |
 
-The bitline swing of a read is no longer the rail-to-rail swing of the first landing, but it is
-above the plan's 300 mV at three corners (design note "The read wordline pulse"). Runs at crossings
-of the operating range, outside CI, are in doc/notes/crossings.md.
+The bitline swing of a read is above the plan's 300 mV at two corners (design note "The read
+wordline pulse"); on the extracted array it fell at tt, ff and fs and rose at ss and sf
+(doc/layout.md). Runs at crossings of the operating range, outside CI, are in
+doc/notes/crossings.md; they were taken on the schematic with estimated wire loads.
 
 The cell's widths were chosen by the hold-failure estimator, whose method, width search and
 margins at each corner are in doc/hold-margin.md.
@@ -77,7 +82,7 @@ Each of these commands does its own set-up (`tools/setup` installs what is missi
     make check    # build, run the project's tests, then signoff run on each configuration
 
 `make check` is what CI runs (`.ci/run`). The whole sign-off takes about 32 minutes on 8 cores and
-about 246 CPU-minutes. `make crossings` runs the crossings of the operating range, outside CI,
+about 240 CPU-minutes. `make crossings` runs the crossings of the operating range, outside CI,
 `make cell-sizing` runs the width search of the cell (doc/hold-margin.md), and `make layout`
 draws the array into build/gds/ (`make layout-figures` redraws the pictures of doc/layout.md).
 

@@ -75,12 +75,12 @@ wordline is 70% heavier, because a VSS line runs 0.32 um from it on Metal3 on ea
 whole row. Device junctions and gates are in the device models in both cases, and the extraction
 adds the cell's own Q and QB wiring (about 0.65 fF each), which the schematic had left out.
 
-The clean-clone sign-off of 7fec6df was the first on the extraction. Against the run of 55556db
-on the schematic, checkerboard stayed at 256 at every corner, read access moved by under 1% (1.81 ns
+The clean-clone sign-offs of 7fec6df and 8e9240e were the first on the extraction, and gave the
+same read, checkerboard and leakage figures. Against the run of 55556db on the schematic, checkerboard stayed at 256 at every corner, read access moved by under 1% (1.81 ns
 at ss), read energy fell by 1% (1.307 pJ at tt), and the hold leakage by 0.3%. The figure that
 moved by more than 10% is the largest bitline swing of a read:
 
-| Corner | Schematic, 55556db | Extracted, 7fec6df |
+| Corner | Schematic, 55556db | Extracted, 8e9240e |
 |---|---|---|
 | tt | 301.3 mV | 270.3 mV |
 | ss | 261.4 mV | 270.8 mV |

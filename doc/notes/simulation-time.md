@@ -173,5 +173,10 @@ Summed over its run folders it took 237.5 CPU-minutes:
 
 The read and checkerboard decks hold the array, and both took 10 to 12% longer on its extraction,
 which couples every line to its neighbours through about 4,900 capacitors. The array's DRC, LVS
-and extraction take under half a minute. The sign-off is still about 38 CPU-minutes over the
-budget of 200, and stays listed as ci_time.
+and extraction take under half a minute.
+
+The clean-clone sign-off of 8e9240e, with the offset deck at the default vntol and abstol, summed
+240.1 CPU-minutes: read 77.5, checkerboard 76.4, offset 75.8, mpfp and mpfp_mc 3.6, the rest 6.7.
+The offset bench came out at 75.8 against 73.9 with the looser tolerances, less than the 7% that
+the paired runs had measured for them. The sign-off is still 40 CPU-minutes over the budget of
+200, and stays listed as ci_time.
