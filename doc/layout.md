@@ -30,12 +30,12 @@ its via stack. The n-wells of a column join into one strip.
 
 ![The array with its dummy ring and ties](figures/sram_array_layout.png)
 
-The 68 dummy cells stand 0.75 um off the live array, so that they share no diffusion or gate
-contact with a live cell. They hold the same six devices, with every n terminal on VSS and every p
-terminal on VDD, which gives no device a drain-source voltage. Above and below the ring run the
-ties: n-well taps under the VDD lines, covered by a VDD rail on Metal3, and a p+ substrate strip
-with a contact every micron. The substrate strips are the only substrate ties of the array; every
-n diffusion is within 12 um of one. VSS straps on Metal2 at both sides join the Metal3 VSS lines.
+The 68 dummy cells stand 0.75 um off the live array, so that they share no diffusion or gate contact
+with a live cell. They hold the same six devices, with every n terminal on VSS and every p terminal
+on VDD, which gives no device a drain-source voltage. Above and below the ring run the ties: n-well
+taps under the VDD lines, covered by a VDD rail on Metal3, and a p+ substrate strip with a contact
+every micron. The substrate strips are the only substrate ties of the array; no n diffusion is more
+than 12.3 um from one. VSS straps on Metal2 at both sides join the Metal3 VSS lines.
 
 | Pin | Layer | Edge |
 |---|---|---|
@@ -76,9 +76,10 @@ whole row. Device junctions and gates are in the device models in both cases, an
 adds the cell's own Q and QB wiring (about 0.65 fF each), which the schematic had left out.
 
 The clean-clone sign-offs of 7fec6df and 8e9240e were the first on the extraction, and gave the
-same read, checkerboard and leakage figures. Against the run of 55556db on the schematic, checkerboard stayed at 256 at every corner, read access moved by under 1% (1.81 ns
-at ss), read energy fell by 1% (1.307 pJ at tt), and the hold leakage by 0.3%. The figure that
-moved by more than 10% is the largest bitline swing of a read:
+same read, checkerboard and leakage figures. Against the run of 55556db on the schematic, the
+checkerboard stayed at 256 at every corner, read access moved by under 1% (1.81 ns at ss), read
+energy fell by 1% (1.307 pJ at tt), and the hold leakage by 0.3%. The figure that moved by more
+than 10% is the largest bitline swing of a read:
 
 | Corner | Schematic, 55556db | Extracted, 8e9240e |
 |---|---|---|
