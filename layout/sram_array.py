@@ -52,7 +52,10 @@ class Plan:
         self.pu1 = self.pu0 + MIDDLE
         self.width = grid(self.pu0 + self.pu1 + SQUARE)
         self.bitline = LEFT + BITLINE_OFFSET
+        self.vss = LEFT + SQUARE / 2
         self.vdd = self.pu0 + SQUARE / 2
+        # a gate contact right of PU0, clear of the pull-up's own poly end (0.11 um past its diffusion)
+        self.gate_contact_x = self.pu0 + SQUARE + 0.11 + SQUARE / 2
         self.wordline_y = self.height / 2
 
     def reflect(self, box):
@@ -165,7 +168,7 @@ def live_cell(drawing, plan):
     # that it leaves no poly notch below the contact
     line_low, line_high = h - pd_high, h - pd_low
     contact_y = (line_low + line_high) / 2
-    contact_x = pu0 + SQUARE + 0.11 + pad
+    contact_x = plan.gate_contact_x
     cell.box(GATPOLY, contact_x - pad, contact_y - pad, contact_x + pad, contact_y + pad)
     cell.box(GATPOLY, contact_x, min(line_low, h - plan.pu_gate[1]), pu1 + 0.1, line_high)
     cell.contact(contact_x, contact_y)
@@ -178,8 +181,8 @@ def live_cell(drawing, plan):
     cell.box(METAL1, pu0 + 0.02, drain_y + 0.01, contact_x + CUT / 2 + 0.05, contact_y + CUT / 2)
 
     # supplies: VSS up to Metal3 at the bottom edge, VDD to the Metal2 line over PU0
-    cell.via_stack(left + SQUARE / 2, 0, 3)
-    cell.via_stack(pu0 + SQUARE / 2, 0, 2)
+    cell.via_stack(plan.vss, 0, 3)
+    cell.via_stack(plan.vdd, 0, 2)
 
     # bitline: PG0's outer contact to the Metal2 track
     cell.box(METAL1, left + 0.02, h - LANDING / 2, plan.bitline + LANDING / 2, h + LANDING / 2)
@@ -208,7 +211,7 @@ def dummy_cell(drawing, plan):
 
     # PU0's gate to a contact on its right
     pu_low, pu_high = plan.pu_gate
-    gate_x = pu0 + SQUARE + 0.11 + pad
+    gate_x = plan.gate_contact_x
     gate_middle = (pd_low + pd_high) / 2
     cell.box(GATPOLY, pu0 + SQUARE, pu_low, gate_x, pu_high)
     cell.box(GATPOLY, gate_x - pad, gate_middle - pad, gate_x + pad, gate_middle + pad)
@@ -216,10 +219,10 @@ def dummy_cell(drawing, plan):
     cell.box(METAL1, pu0 + 0.02, gate_middle - CUT / 2, gate_x + CUT / 2 + 0.05, gate_middle + CUT / 2)
 
     # every contact of a column on one strap
-    cell.box(METAL1, left + SQUARE / 2 - LANDING / 2, -0.08, left + SQUARE / 2 + LANDING / 2, plan.height + 0.08)
-    cell.box(METAL1, pu0 + SQUARE / 2 - LANDING / 2, -0.08, pu0 + SQUARE / 2 + LANDING / 2, plan.pu_drain + SQUARE - 0.07)
-    cell.via_stack(left + SQUARE / 2, 0, 3)
-    cell.via_stack(pu0 + SQUARE / 2, 0, 2)
+    cell.box(METAL1, plan.vss - LANDING / 2, -0.08, plan.vss + LANDING / 2, plan.height + 0.08)
+    cell.box(METAL1, plan.vdd - LANDING / 2, -0.08, plan.vdd + LANDING / 2, plan.pu_drain + SQUARE - 0.07)
+    cell.via_stack(plan.vss, 0, 3)
+    cell.via_stack(plan.vdd, 0, 2)
     return cell.cell
 
 
