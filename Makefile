@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUT := $(BUILD)/gds/sram_array.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup demo test signoff check layout layout-figures crossings cell-sizing hold-figure clean
+.PHONY: all setup demo test signoff check layout layout-figures crossings cell-sizing hold-figure datasheet-figures clean
 
 all: $(LIBRARY) netlist/sram_array.sp netlist/sram_trim_logic.sp benches/leak.sp $(VECTORS) layout
 
@@ -79,6 +79,11 @@ crossings: all
 	signoff sim signoff/sram64x4.toml mpfp --corner ss,ff --at vdd=1.08 --at temp=-20 --out $(BUILD)/crossings/hold_cold
 	signoff sim signoff/sram64x4.toml mpfp --corner ff --at vdd=1.32 --at temp=105 --out $(BUILD)/crossings/hold_high
 
+# the calibration logic through the stock OpenROAD flow, its timing and its idle energy
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py --out $(BUILD)/flow
+
 # coordinate ascent of the cell's paired widths at ss and ff, 1.08 V, 105 C; doc/hold-margin.md records its path
 cell-sizing:
 	$(PYTHON) model/mpfp.py size --out $(BUILD)/sizing
@@ -88,6 +93,15 @@ HOLD_RUN := $(BUILD)/signoff/sram64x4/spec/mpfp/ff_hold_y_0.08_temp_105_vdd_1.08
 hold-figure:
 	$(PYTHON) model/plot_butterfly.py $(HOLD_RUN)/butterfly.txt --out doc/figures/hold_butterfly.png \
 		--title "$${TITLE:?name the run that made $(HOLD_RUN)}"
+
+# the datasheet's curves, from the folder of the last whole sign-off
+RUN := $(BUILD)/signoff/sram64x4
+MODEL_CORNER ?= ss
+datasheet-figures:
+	$(PYTHON) tools/plot_datasheet.py offsets --run $(RUN) --out doc/figures/offsets.png --title "$${TITLE:?name the run in $(RUN)}"
+	$(PYTHON) tools/plot_datasheet.py corners --run $(RUN) --out doc/figures/read_corners.png --title "$$TITLE"
+	$(PYTHON) tools/plot_datasheet.py model --run $(RUN) --corner $(MODEL_CORNER) --out doc/figures/model_read.png \
+		--title "$$TITLE, $(MODEL_CORNER)"
 
 clean:
 	rm -rf $(BUILD)

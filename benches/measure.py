@@ -132,6 +132,21 @@ def energy_pj(waves, reads, edges, vdd):
     return worst
 
 
+def idle_ua(waves, reads, edges, window_ns=0.5):
+    """Largest mean supply current over the quiet end of each read cycle, the last 0.6 to 0.1 ns before the next
+    rising edge, when the bitlines are precharged and only the bias, the enabled trim legs and leakage draw."""
+    time, current, worst = wave(waves, "time"), wave(waves, "i(vdd)"), -math.inf
+    for cycle, _, _ in reads:
+        stop = edges[cycle + 1] - SAMPLE_BEFORE_NS * 1e-9
+        start = stop - window_ns * 1e-9
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"the quiet window of cycle {cycle} is outside the run")
+        # the time step is long when nothing switches, so the window is resampled
+        grid = np.linspace(start, stop, 101)
+        worst = max(worst, -float(np.trapezoid(np.interp(grid, time, current), grid)) / (stop - start) * 1e6)
+    return worst
+
+
 def sense_fire(time, sae, edges, cycle, vdd):
     """First time SAE crosses half the supply, rising, within the cycle."""
     fires = [moment for moment in crossings(time, sae, vdd / 2) if edges[cycle] < moment < edges[cycle + 1]]
@@ -253,6 +268,7 @@ def main(argv=None):
         if options.bench == "read":
             print(f"access_ns = {access_ns(waves, reads, edges, options.vdd):.4f}")
             print(f"energy_pj = {energy_pj(waves, reads, edges, options.vdd):.4f}")
+            print(f"idle_ua = {idle_ua(waves, reads, edges):.3f}")
             smallest, largest = bl_diff_mv(waves, reads, edges, options.vdd)
             print(f"bl_diff_mv = {smallest:.2f}")
             print(f"bl_diff_max_mv = {largest:.2f}")

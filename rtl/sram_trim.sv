@@ -4,7 +4,8 @@
 // Each 5-bit signed code is searched by successive approximation, sign first, then the magnitude bits
 // from the most significant, keeping a bit while the amplifier still leans the way the sign says.
 // The codes are decoded here into the amplifiers' leg enables, and after five decisions cal drops, done
-// rises and the clock of the code and state registers stops until the next reset.
+// rises and the clock of every register stops. A new reset clears the synchroniser and done
+// asynchronously, which opens the clock gate again.
 module sram_trim (
   input  logic        clk,
   input  logic        rst_n,
@@ -14,24 +15,25 @@ module sram_trim (
   output logic [39:0] legs
 );
 
+  // clock gate of every register
+  // The synchroniser sits behind the gate too, so that no clock pin toggles once done is high.
+  logic gated_clk;
+
+  sram_trim_clock_gate clock_gate (
+    .clk       (clk),
+    .enable    (~done),
+    .gated_clk (gated_clk)
+  );
+
   // reset synchroniser, asynchronous assert
   logic [1:0] sync;
   logic       rst_sync_n;
 
-  always_ff @(negedge clk or negedge rst_n)
+  always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) sync <= 2'b00;
     else        sync <= {sync[0], 1'b1};
 
   assign rst_sync_n = sync[1];
-
-  // clock gate for the code and state registers
-  logic enable_latched;
-  logic gated_clk;
-
-  always_latch
-    if (clk) enable_latched = ~done;
-
-  assign gated_clk = ~clk & enable_latched;
 
   // successive approximation, four codes in parallel
   logic [3:0] trial;
@@ -78,3 +80,24 @@ module sram_trim (
   end
 
 endmodule
+
+// Clock gate of the falling edge: the enable is latched while clk is high and passed as a rising
+// gated_clk when clk falls. The flow defines SRAM_TRIM_KIT_CELLS and reads the kit's integrated
+// clock-gating cell from flow/sram_trim_clock_gate.v in place of this body. The simulators keep
+// this body because neither Icarus nor the Verilator build under d_cosim reads the kit's cell models.
+`ifndef SRAM_TRIM_KIT_CELLS
+module sram_trim_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+  logic enable_latched;
+
+  always_latch
+    if (clk) enable_latched = enable;
+
+  assign gated_clk = ~clk & enable_latched;
+
+endmodule
+`endif

@@ -127,6 +127,38 @@ class Energy(unittest.TestCase):
         self.assertLess(measure.energy_pj(waves, [(1, 0, 0)], edges, VDD), 0)
 
 
+class IdleCurrent(unittest.TestCase):
+    def quiet_waves(self, level_by_cycle):
+        waves = macro_waves(5, {})
+        time = waves["time"]
+        current = np.full_like(time, -5e-3)
+        for cycle, level in level_by_cycle.items():
+            quiet = (time >= edge(cycle + 1) - 1e-9) & (time < edge(cycle + 1))
+            current[quiet] = -level
+        waves["i(vdd)"] = current
+        return waves
+
+    def test_quiet_end_of_cycle_in_both_orders(self):
+        # 5 mA while switching, 25 and 40 uA in the last nanosecond of cycles 1 and 3
+        waves = self.quiet_waves({1: 25e-6, 3: 40e-6})
+        edges = measure.clock_edges(waves, VDD, 5)
+        self.assertAlmostEqual(measure.idle_ua(waves, [(1, 0, 0)], edges), 25.0, delta=0.5)
+        self.assertAlmostEqual(measure.idle_ua(waves, [(1, 0, 0), (3, 0, 0)], edges), 40.0, delta=0.5)
+        self.assertAlmostEqual(measure.idle_ua(waves, [(3, 0, 0), (1, 0, 0)], edges), 40.0, delta=0.5)
+
+    def test_a_coarse_time_step_is_resampled(self):
+        # two points across the window only
+        time = np.array([0.0, 1e-9, 4e-9, 9e-9, 20e-9])
+        waves = {"time": time, "i(vdd)": np.array([-1e-3, -1e-3, -10e-6, -10e-6, -1e-3])}
+        self.assertAlmostEqual(measure.idle_ua(waves, [(0, 0, 0)], np.array([0.0, 9.1e-9])), 10.0, delta=0.01)
+
+    def test_window_outside_the_run_fails(self):
+        waves = self.quiet_waves({1: 25e-6})
+        edges = measure.clock_edges(waves, VDD, 5)
+        with self.assertRaises(measure.MeasureError):
+            measure.idle_ua(waves, [(1, 0, 0)], edges + 100e-9)
+
+
 class BitlineDifference(unittest.TestCase):
     def test_difference_at_sense_enable_in_both_orders(self):
         waves = macro_waves(5, {})
