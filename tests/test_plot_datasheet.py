@@ -52,9 +52,12 @@ class Figures(unittest.TestCase):
     def test_curve_columns(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "model_curve.txt"
-            path.write_text("time_ns model_mv\n0.1 1.0\n0.2 2.0\n")
+            path.write_text("# read model, column 3\n# time_ns model_mv\n0.1 1.0\n0.2 2.0\n")
             self.assertEqual(plot_datasheet.model_curve(path)["model_mv"], (1.0, 2.0))
-            path.write_text("time_ns model_mv\n0.1 1.0\n0.2\n")
+            path.write_text("# time_ns model_mv\n0.1 1.0\n0.2\n")
+            with self.assertRaises(plot_datasheet.PlotError):
+                plot_datasheet.model_curve(path)
+            path.write_text("0.1 1.0\n0.2 2.0\n")
             with self.assertRaises(plot_datasheet.PlotError):
                 plot_datasheet.model_curve(path)
 

@@ -66,21 +66,28 @@ def run_figures(log):
 
 
 def model_curve(path):
-    """Columns of the model bench's model_curve.txt, by the names of its header line."""
+    """Columns of the model bench's model_curve.txt, named by the last comment line before the numbers."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"no {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if len(lines) < 3:
-        raise PlotError(f"{path} holds no curve")
-    names = lines[0]
-    try:
-        columns = list(zip(*[[float(word) for word in line] for line in lines[1:]]))
-    except ValueError:
-        raise PlotError(f"{path}: unreadable number") from None
-    if any(len(line) != len(names) for line in lines[1:]):
+    names, rows = None, []
+    for line in path.read_text().splitlines():
+        words = line.lstrip("#").split()
+        if not words:
+            continue
+        if line.startswith("#"):
+            if not rows:
+                names = words
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise PlotError(f"{path}: unreadable number in '{line.strip()}'") from None
+    if names is None or len(rows) < 2:
+        raise PlotError(f"{path} holds no named curve")
+    if any(len(row) != len(names) for row in rows):
         raise PlotError(f"{path}: rows do not have the {len(names)} columns that the header names")
-    return dict(zip(names, columns))
+    return dict(zip(names, zip(*rows)))
 
 
 def pyplot():
@@ -143,8 +150,8 @@ def plot_corners(run, out, title):
 
 def plot_model(run, corner, out, title):
     curve = model_curve(Path(run) / "spec/model" / corner / "model_curve.txt")
-    figures = run_figures(Path(run) / "spec/model" / corner / "run.log")
-    needed = ("time_ns", "model_mv", "transistor_mv", "ber", "ber_3sigma")
+    figures = run_figures(Path(run) / "spec/model" / corner / "command.log")
+    needed = ("time_ns", "model_mv", "transistor_mv", "ber", "ber_far")
     for name in needed:
         if name not in curve:
             raise PlotError(f"model_curve.txt has no column {name}")
@@ -160,7 +167,7 @@ def plot_model(run, corner, out, title):
     upper.legend(fontsize=8)
     floor = 1e-30
     lower.semilogy(curve["time_ns"], [max(value, floor) for value in curve["ber"]], color="tab:blue", label="nominal cell")
-    lower.semilogy(curve["time_ns"], [max(value, floor) for value in curve["ber_3sigma"]], color="tab:purple",
+    lower.semilogy(curve["time_ns"], [max(value, floor) for value in curve["ber_far"]], color="tab:purple",
                    label="-3 sigma cell")
     lower.set_ylim(floor, 1)
     lower.set_ylabel("bit-error rate")
