@@ -94,9 +94,9 @@ hold-figure:
 	$(PYTHON) model/plot_butterfly.py $(HOLD_RUN)/butterfly.txt --out doc/figures/hold_butterfly.png \
 		--title "$${TITLE:?name the run that made $(HOLD_RUN)}"
 
-# the datasheet's curves, from the folder of the last whole sign-off
+# the datasheet's curves, from the folder of the last whole sign-off; sf had the model's largest error
 RUN := $(BUILD)/signoff/sram64x4
-MODEL_CORNER ?= ss
+MODEL_CORNER ?= sf
 datasheet-figures:
 	$(PYTHON) tools/plot_datasheet.py offsets --run $(RUN) --out doc/figures/offsets.png --title "$${TITLE:?name the run in $(RUN)}"
 	$(PYTHON) tools/plot_datasheet.py corners --run $(RUN) --out doc/figures/read_corners.png --title "$$TITLE"

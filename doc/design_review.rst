@@ -41,9 +41,10 @@ yet and the item stands in ``signoff/pending``.
    * - R4
      - A model that takes I t / C from the wordline's 50% point reads 15 to 40% high.
      - serious
-     - The model integrates the cell current over the simulated far-end wordline into two
-       capacitances with the path resistance between them.
-     - pending: the model is not built yet (model_bl_diff)
+     - The model integrates the cell current over the simulated far-end wordline into the
+       bitline, data line and latch node with the mux and isolation resistances between them, and
+       adds the coupled charge of the half-selected neighbours (design note "Read model").
+     - ``model`` (bl_diff_error_pct, row model_bl_diff) at all five corners
    * - R5
      - A latch equaliser on PCH_B stays on through SAE in calibration, and one on SAE shorts BL to
        BLB through the mux during every read.
@@ -71,7 +72,8 @@ yet and the item stands in ``signoff/pending``.
      - A two-flop reset synchroniser with asynchronous assert in ``rtl/sram_trim.sv``. Benches hold
        RST_N low over at least two rising edges.
      - ``fsm`` (fsm_bench, fsm_reset): ``tb/sram_trim_tb.sv`` releases RST_N close to both
-       clock edges; the flow's timing rows (fsm_setup_slack, fsm_hold_slack) are pending
+       clock edges; ``fsm_flow`` times the routed logic at the slow and fast corners with a 5%
+       derate (fsm_setup_slack, fsm_hold_slack), the release of RST_N under a one-period bound
    * - R9
      - With WE high during calibration the write driver fights the held precharge.
      - minor
@@ -97,8 +99,9 @@ yet and the item stands in ``signoff/pending``.
      - A fault that fails only at sf is caught only by the long checkerboard, and one ngspice
        process for each margin evaluation is too slow.
      - minor
-     - Faults aim at short benches. The estimator will batch its evaluations.
-     - pending: the planted faults and the estimator are not built yet
+     - Faults aim at short benches: a long-channel write driver at the far-cell ``write`` bench,
+       trim legs on the wrong side at ``trim`` and ``model``. The estimator batches its evaluations.
+     - the sign-off's faults check (five planted faults); tests/test_mpfp.py
 
 A second review of the plan, also by reading only, found one more case.
 
@@ -116,10 +119,12 @@ A second review of the plan, also by reading only, found one more case.
        would add roughly 0.4 pJ to a read budget of 1.3 pJ, and the read bench cannot see it
        because the co-simulated logic draws no supply current.
      - serious
-     - ``rtl/sram_trim.sv`` gates the clock of its code and state registers once DONE is high, and
-       reset opens it again. The remaining energy of the routed logic is not yet added to the read
-       bench's figure.
-     - pending: read_energy_logic, until the logic's flow and cell netlist exist
+     - ``rtl/sram_trim.sv`` gates the clock of every register, the reset synchroniser included,
+       once DONE is high, and reset opens it again. The routed logic's energy in a cycle after
+       DONE (0.027 pJ at tt) is added to the read energy. The first cycle after DONE still pays
+       the fall of the last gated pulse (0.476 pJ), which stands in ``signoff/pending``.
+     - ``fsm_flow`` (idle_energy_pj, done_cycle_energy_pj) and the goals
+       read_energy_with_logic and read_energy_trimmed_with_logic
 
 The first landing was run whole on a clean clone and its read waveforms and netlists were read as a
 further review, with the change of trim given to one more reviewer. The plan now carries each fix

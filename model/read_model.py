@@ -581,12 +581,18 @@ def noise_deck(paths, guess):
     return "\n".join(lines) + "\n"
 
 
-def isolation_device(netlist_text):
-    """The isolation device of sram_sa between DL and its latch node, gated by SAE: its line and model."""
+def amplifier_body(netlist_text):
+    """The text of sram_sa in the netlist, from .subckt to .ends."""
     body = re.search(r"(?ims)^\.subckt\s+sram_sa\b.*?^\.ends", netlist_text)
     if not body:
         raise ModelError("the netlist holds no sram_sa")
-    for line in mpfp._logical_lines(body.group(0)):
+    return body.group(0)
+
+
+def isolation_device(netlist_text):
+    """The isolation device of sram_sa between DL and its latch node, gated by SAE: its line and model."""
+    body = amplifier_body(netlist_text)
+    for line in mpfp._logical_lines(body):
         tokens = mpfp._tokens(line)
         if len(tokens) < 6 or not tokens[0].lower().startswith("x"):
             continue
@@ -663,11 +669,9 @@ def trim_deck(paths, guess, codes=TRIM_CODES):
 
 def latch_pairs(netlist_text):
     """W and L (um) of the devices of sram_sa whose drain and gate are the two latch nodes."""
-    body = re.search(r"(?ims)^\.subckt\s+sram_sa\b.*?^\.ends", netlist_text)
-    if not body:
-        raise ModelError("the netlist holds no sram_sa")
+    body = amplifier_body(netlist_text)
     pairs = {"n": [], "p": []}
-    for line in mpfp._logical_lines(body.group(0)):
+    for line in mpfp._logical_lines(body):
         tokens = mpfp._tokens(line)
         if not tokens[0].lower().startswith("x") or len(tokens) < 6:
             continue

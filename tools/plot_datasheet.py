@@ -184,7 +184,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plot", choices=["offsets", "corners", "model"])
     parser.add_argument("--run", default="build/signoff/sram64x4", help="the sign-off run's folder")
-    parser.add_argument("--corner", default="ss", help="corner of the model plot")
+    parser.add_argument("--corner", default="sf", help="corner of the model plot, the one with the largest error")
     parser.add_argument("--title", required=True, help="the run that made the figures, for the caption")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(argv)

@@ -25,9 +25,10 @@ calibration logic, which is SystemVerilog co-simulated through d_cosim and Veril
 ## Results
 
 Figures from `signoff run` on signoff/sram64x4.toml and signoff/sram_array.toml in `.ci/run` on a
-clean clone of commit 8e9240e, 2026-12-26, each the worst over the row's corners and mismatch
+clean clone of commit c4c21b6, 2026-12-26, each the worst over the row's corners and mismatch
 samples. Every bench that holds the array simulates its extracted layout; the other blocks are
-schematics. `make check` runs the same sign-off.
+schematics. `make check` runs the same sign-off. The datasheet (doc/datasheet.md) gives the same
+figures with their sources and curves, for those who place the macro.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -37,6 +38,9 @@ schematics. `make check` runs the same sign-off.
 | read_access | at most 4.0 ns | 1.81 ns | ss |
 | read_energy | at most 1.5 pJ | 1.307 pJ | tt |
 | read_energy_trimmed (project) | at most 1.5 pJ, five seeds | 1.332 to 1.408 pJ | tt |
+| read energy with the calibration logic (two goals) | at most 1.5 pJ | 1.334 pJ, seeds up to 1.435 pJ | tt |
+| logic_idle_energy (project, reported) | none | 0.027 pJ a cycle after DONE | tt, routed logic |
+| write_far_cell (project) | 4 far cells written | 4 at every corner | all five corners |
 | bl_swing (project) | at most 300 mV | 270 to 317 mV, missed at ff and sf | ff |
 | wordline_off_at_sense (project) | at most 120 mV | 11.0 mV | sf |
 | offset_trimmed | at most 5 mV, 20 seeds a corner | 4.125 mV over 100 runs | ss, sample 16 |
@@ -49,10 +53,18 @@ schematics. `make check` runs the same sign-off.
 | trim_setup (project) | at least 1 ns | 2.84 ns | ff, sample 4 |
 | calibration_cycles (project) | at most 10 | 8 | every run |
 | trim_bias_startup (project) | at most 65 ns | 59.6 ns | ss |
+| model_bl_diff | within 10% of transistors | 0.5 to 5.8% | sf |
+| model_residual (project) | at most 5 mV | 1.79 to 2.87 mV | fs |
 | fsm_bench, fsm_reset | 0 | 0 and 0 | Icarus |
+| fsm_routed, fsm_setup_slack, fsm_hold_slack | 0, at least 0, at least 0 | 0, 0.106 ns, 0.125 ns | stock OpenROAD flow, slow and fast, 5% derate |
 | latchup_ties, wide_metal_space (project) | 0 | 0 and 0 | the drawn array |
 | sram_array: DRC, LVS | no error, a match | clean, matched | the drawn array |
 | array_hold_leakage, array_cells_held (project) | at most 1 uA, 256 | 0.632 uA, 256 | ff, 105 C |
+
+Five planted faults are caught: a search that clears the wrong code bit (fsm_bench), substrate
+ties dropped from the dummy ring (latchup_ties), a write driver drawn at 13 um for 0.13 um
+(write_far_cell), and trim legs of one group wired to the other side (trim_span and
+model_residual).
 
 The bitline swing of a read is above the plan's 300 mV at two corners (design note "The read
 wordline pulse"); on the extracted array it fell at tt, ff and fs and rose at ss and sf
@@ -72,7 +84,8 @@ The open items, with their best figures and reasons, are listed in `signoff/pend
 
 The sign-off needs the tested command `signoff` (on this machine's PATH), ngspice 45 with
 `vlnggen`, Verilator, Icarus Verilog, KLayout (the program and its Python module), Magic, netgen,
-Python 3 with NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last
+Python 3 with NumPy and Matplotlib, the stock OpenROAD flow under `$FLOW_HOME` (with Yosys and
+OpenROAD), and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
@@ -81,10 +94,13 @@ Each of these commands does its own set-up (`tools/setup` installs what is missi
     make demo     # write eight words and read them back at typical, and print what was read
     make check    # build, run the project's tests, then signoff run on each configuration
 
-`make check` is what CI runs (`.ci/run`). The whole sign-off takes about 32 minutes on 8 cores and
-about 240 CPU-minutes. `make crossings` runs the crossings of the operating range, outside CI,
-`make cell-sizing` runs the width search of the cell (doc/hold-margin.md), and `make layout`
-draws the array into build/gds/ (`make layout-figures` redraws the pictures of doc/layout.md).
+`make check` is what CI runs (`.ci/run`). The whole sign-off took 42 minutes on 8 cores and about
+300 CPU-minutes in the run of c4c21b6, above the budget of 200 (signoff/pending, ci_time).
+`make crossings` runs the crossings of the operating range, outside CI, `make cell-sizing` runs
+the width search of the cell (doc/hold-margin.md), `make flow` takes the calibration logic through
+the stock flow into build/flow, and `make layout` draws the array into build/gds/ (`make
+layout-figures` redraws the pictures of doc/layout.md). `make datasheet-figures TITLE="..."` redraws
+the datasheet's curves from the last whole sign-off in build/signoff/sram64x4.
 
 ## Interface
 
@@ -100,7 +116,9 @@ draws the array into build/gds/ (`make layout-figures` redraws the pictures of d
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 Word w sits in row w / 4, and bit k of it in column 4k + (w mod 4). Reads and writes may start once
-DONE is high.
+DONE is high. The first cycle after DONE draws 0.476 pJ more from the calibration logic, once after
+each calibration, as its clock tree stops (signoff/pending, read_energy_after_done). Calibrate again
+by RST_N after a change of supply.
 
 ## Layout of the project
 
@@ -109,8 +127,10 @@ DONE is high.
 | netlist/ | one hand-written subcircuit a block; `sram_array.sp` is written by `gen_array.py` and `sram_trim_logic.sp` by `gen_trim_logic.py` |
 | layout/ | the script that draws the cell and the array, our LU.b and wide-metal rule count, and the layout pictures |
 | rtl/ | the calibration logic and its d_cosim top |
+| flow/ | the calibration logic's configuration of the stock OpenROAD flow, its constraints, the script that runs, times and simulates it, and the converter of its routed netlist into SPICE |
 | benches/ | ngspice decks, the stimulus generator and the waveform measurements; `leak.sp` is written by `gen_leak.py` |
-| model/ | the hold-failure estimator of the cell, its threshold-mismatch fit and its figure |
+| model/ | the read model, the hold-failure estimator of the cell, its threshold-mismatch fit and its figure |
 | signoff/ | the sign-off configurations of the macro and of the drawn array, the locked limits, the open items, and the crossings' configuration |
-| tests/ | unit tests of the measurements, the generators, the trim bench's search, the hold estimator, the drawn array and the rule count |
-| doc/ | the hold margin of the cell, the drawn array, the design review table, and notes on design failures |
+| tests/ | unit tests of the measurements, the generators, the trim bench's search, the hold estimator, the read model, the flow's report readers, the drawn array and the rule count; the planted faults |
+| tools/ | set-up, and the script that draws the datasheet's curves |
+| doc/ | the datasheet, the hold margin of the cell, the drawn array, the design review table, and notes on design failures |

@@ -83,3 +83,12 @@ The first form of the planted fault put the entry switch of the Q = 1 side on th
 Q = 0 side. The offsets at codes -15 and +15 then came out equal to the last bit, the trim bench's
 step was exactly zero and its step check divided by it, so the bench stopped without figures. A
 crash is no catch, so the fault now leaves the 8-unit switch of the Q = 1 side on legs_zero.
+
+## The read bench's time step
+
+The step cap moved the differential of the model's own transistor read by 11%, so we ran the read
+bench's deck once more at tt with its step capped at 20 ps (a copy of the `signoff sim` run folder,
+`tran 1n 135n 0 20p uic`, 6 CPU-minutes against about 2.6). It read bl_diff_mv = 129.13 against
+130.42 with the truncation error choosing the step, and bl_swing_mv = 268.39 against 270.33, so the
+read bench's figures move by about 1% with its step. Its deck, which lets the error control choose
+the step over the whole 135 ns, keeps its setting.

@@ -180,3 +180,29 @@ The clean-clone sign-off of 8e9240e, with the offset deck at the default vntol a
 The offset bench came out at 75.8 against 73.9 with the looser tolerances, less than the 7% that
 the paired runs had measured for them. The sign-off is still 40 CPU-minutes over the budget of
 200, and stays listed as ci_time.
+
+## The model, the flow, the write bench and the faults
+
+The clean-clone sign-off of c4c21b6 (2026-12-26, 8 cores) added the read model, the logic's flow
+and energy run, the far-cell write bench and three planted faults on them. Summed over its run
+folders it took 300.8 CPU-minutes:
+
+| Bench | Runs | CPU-minutes | Run of 8e9240e |
+|---|---|---|---|
+| offset | 100 | 97.5 | 75.8 |
+| read | 30 | 84.4 | 77.5 |
+| checkerboard | 5 | 81.2 | 76.4 |
+| model | 5 | 5.9 | |
+| mpfp and mpfp_mc | 4 | 4.7 | 3.6 |
+| function, trim, bias, leak, fsm, rules | 14 | 6.9 | 6.7 |
+| fsm_flow (flow, timing and energy run) | 1 | 2.3 | |
+| write | 5 | 1.5 | |
+| planted faults (model and trim at five corners, write, layout, logic) | 17 | 16.3 | |
+| sram_array's leak | 1 | 0.1 | 0.1 |
+| total | 182 | 300.8 | 240.1 |
+
+The offset deck did not change, and tt sample 1 still took 2,372 time points, as counted in the
+section above, yet its runs took about 58 s each against 45 s in the run of 8e9240e. Part of the
+rise is therefore the speed of this machine, which the gap between a run's deck and log cannot
+separate from the work. The new parts add about 26 CPU-minutes, of which the faults are 16: a [[fault]]
+reruns its row's bench at every corner, and the model bench's fault reruns all of its block runs.

@@ -1,0 +1,205 @@
+# mainarray-sram datasheet
+
+mainarray-sram is a single-port SRAM macro of 64 words by 4 bits for a processor's register and
+scratch store, on IHP SG13G2 sg13_lv devices. A read or a write takes one cycle of a 200 MHz clock.
+The macro has no memory enable and no bit mask: every cycle after calibration is a read or a
+write, chosen by WE. At power-up, after RST_N is released, its four latch sense amplifiers trim their
+own input offsets, which lets sense enable fire on a bitline differential of about 100 mV instead of
+a full swing. Reads and writes may start once DONE is high.
+
+The array is a 16 by 16 block of 6T cells with a tied-off dummy ring. Each row holds four words,
+and a 4:1 column mux gives every bit its own sense amplifier and write driver. Word w sits in row
+w / 4, and bit k of it in column 4k + (w mod 4).
+
+![The drawn array with its dummy ring and ties](figures/sram_array_layout.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | clock; a cycle starts at the rising edge |
+| A[5:0] | in | word address |
+| D[3:0] | in | write data |
+| WE | in | high for a write, low for a read |
+| RST_N | in | asynchronous reset of the calibration logic, active low |
+| Q[3:0] | out | read data; holds the last read through writes |
+| DONE | out | high once the sense amplifiers are trimmed |
+| VDD, VSS | supply | core supply and ground |
+
+## Operating range
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -20 | 27 | 105 | C |
+| Clock frequency | | | 200 | MHz |
+| Clock high and low time | 2.45 | 2.5 | | ns |
+| Load on each Q | | 10 | | fF |
+
+## Timing
+
+| Parameter | Symbol | Min | Max | Unit |
+|---|---|---|---|---|
+| Address, data and WE setup to CLK rise | t_su | 0.5 | | ns |
+| Address, data and WE hold after CLK rise | t_h | 0.3 | | ns |
+| Clock to Q, read (10 fF) | t_acc | | 4.0 | ns |
+| RST_N low, over rising edges of CLK | | 2 | | cycles |
+| RST_N low after VDD is within range | | 50 | | ns |
+| RST_N release to DONE | | | 10 | cycles |
+
+The input latches are transparent while CLK is low and hold while it is high, so decoding starts
+before the edge. A read fires its wordline at the rising edge and latches Q about 1.1 ns (tt) to
+1.8 ns (ss) later. Q is valid before the next rising edge. A write flips the cell within the high
+phase. The bitlines precharge while CLK is low.
+
+## Calibration
+
+After RST_N is released, the reset synchroniser takes two falling clock edges, CAL rises at the
+third, and the four amplifiers then decide five times on equalised bitlines, once a cycle, sign
+first. DONE rises 8 cycles after the release in every run of the sign-off. While CAL is high the
+wordlines and the write driver are held off, so reads and writes before DONE have no defined
+result. Once DONE is high the clock of the calibration logic is gated off, and the trim codes hold
+until the next reset.
+
+The offset that calibration cancels moves with the supply (by up to 3 mV between 1.08 and 1.32 V),
+so the macro must be calibrated again by a new RST_N pulse after a change of supply.
+
+## Results
+
+The figures come from `signoff run` on signoff/sram64x4.toml and signoff/sram_array.toml, run by
+`.ci/run` on a clean clone of commit c4c21b6 (2026-12-26, 8 cores). Each is the worst over the
+row's corners and mismatch samples. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C, slow
+wires), ff (1.32 V, -20 C, fast wires), sf (1.08 V, -20 C) and fs (1.32 V, 105 C). In the Source
+column, "extracted array" means a whole-macro or read-path bench in which the array is its
+extracted layout (capacitance only) and the other blocks are schematics with estimated wire loads.
+
+| Figure | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| Bits read back, eight words written and read | 32 | 32 | tt | extracted array |
+| Checkerboard over all 64 words at 200 MHz, after calibration | 256 bits | 256 | every corner | extracted array |
+| Far word read after calibration, five mismatch seeds a corner | 8 bits | 8 in all 25 runs | every corner | extracted array |
+| Read access, clock to Q | at most 4.0 ns (stretch 2.8) | 1.807 ns | ss | extracted array |
+| Read energy a cycle, macro | at most 1.5 pJ | 1.307 pJ | tt | extracted array |
+| Read energy, five mismatch seeds | at most 1.5 pJ | 1.332 to 1.408 pJ | tt | extracted array |
+| Read energy with the calibration logic | at most 1.5 pJ | 1.334 pJ, seeds up to 1.435 pJ | tt | extracted array and routed logic |
+| Far cells written in one cycle | 4 | 4 | every corner | extracted array |
+| Largest bitline swing of a read | at most 300 mV | 270 to 317 mV, **missed at ff and sf** | ff | extracted array |
+| Far wordline at sense enable | at most 120 mV | 11.0 mV | sf | extracted array |
+| Amplifier offset after calibration, 20 seeds a corner | at most 5 mV | 4.125 mV | ss, seed 16 | schematic |
+| Amplifier offset before calibration | reported | 1.5 to 21.5 mV | 100 runs | schematic |
+| Trim reach, the smaller side | at least 50 mV | 53.6 mV | sf | schematic |
+| Trim codes stable before SAE | at least 1 ns | 2.84 ns | ff, seed 4 | schematic |
+| Cycles from the release of RST_N to DONE | at most 10 | 8 | every run | schematic |
+| Trim bias start-up, within 1% | at most 65 ns | 59.6 ns | ss | schematic |
+| Hold failure probability at Y = 80 mV, 1.08 V, 105 C | at most 1e-9 | 1.0e-105 | ff | schematic cell, estimator |
+| Estimate over Monte Carlo, 2,000 samples | 0.5 to 2 | 0.74 and 0.78 | ss and ff | schematic cell |
+| Array hold leakage, 1.32 V, 105 C | at most 1 uA | 0.632 uA | ff | extracted array |
+| Model's bitline differential at SAE against transistors | within 10% | 0.5 to 5.8% | sf | model and extracted array |
+| Model's residual offset after calibration | at most 5 mV | 1.79 to 2.87 mV | fs | model |
+| Calibration logic: testbench failures, unknowns after reset | 0 | 0 and 0 | | Icarus |
+| Calibration logic: routing and antenna violations | 0 | 0 | | stock OpenROAD flow |
+| Calibration logic: setup and hold slack, slow and fast, 5% derate | at least 0 | 0.106 and 0.125 ns | | routed logic, OpenSTA |
+| Array DRC, LVS, LU.b ties, wide-metal spacing | clean | clean, matched, 0, 0 | | drawn array |
+
+The bitline swing row is the one that is not met. A wordline pulse short enough for 300 mV at ff
+and sf was lost in the decoder under mismatch, so the pulse is set where it always forms. Over the
+25 mismatch runs the largest swing reaches 426 mV (ff, seed 3), and the smallest differential at
+SAE is 64.4 mV (ss, seed 5).
+
+![Read access and energy across the corners](figures/read_corners.png)
+
+The read energy is specified at tt. At ff and fs the same read takes 1.68 and 1.66 pJ, because the
+supply is 1.32 V there.
+
+## Offset calibration
+
+![Amplifier offsets before and after calibration](figures/offsets.png)
+
+Each point is the largest offset of the four amplifiers in one mismatch seed, searched on the
+offset bench at the read common mode (VDD less 50 mV). The trim step (LSB, trim bench) is 3.6 mV at
+sf and 5.8 mV at fs, and the search rounds to the nearer code, so the residual stays near half a step.
+
+## Read model
+
+model/read_model.py predicts the bitline differential of a read of the far word and its
+bit-error rate against sense-enable timing. Its cell current, capacitances, resistances, residual
+offset and latch noise come from block runs at the corner of the run, and the far wordline and
+SAE waveforms from a transistor read of the same corner, with which it is compared.
+
+![Model and transistor read at sf](figures/model_read.png)
+
+| Corner | SAE after the edge (ns) | Model (mV) | Transistors (mV) | -3 sigma far cell (mV) | Residual (mV) | Noise, estimate (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.670 | 125.1 | 131.9 | 96.9 | 2.21 | 2.64 |
+| ss | 1.077 | 119.7 | 126.7 | 90.0 | 2.39 | 3.23 |
+| ff | 0.454 | 147.6 | 154.7 | 119.3 | 2.13 | 2.34 |
+| sf | 0.850 | 127.7 | 135.5 | 96.1 | 1.79 | 2.04 |
+| fs | 0.601 | 142.9 | 143.1 | 114.9 | 2.87 | 2.89 |
+
+The noise is an estimate from a .noise run of the latch at one operating point (SAE at half the
+supply), because ngspice has no periodic noise analysis. With it the model's bit-error rate of the
+-3 sigma far cell at the design's SAE is below 1e-160 at every corner, and it falls below 1e-9
+0.17 ns (ff) to 0.39 ns (ss) before SAE fires. The estimate is above the 1 mV a sigma that the
+timing budget allowed for latch noise, and is likely pessimistic (design note "Read model").
+
+## Hold margin
+
+![Hold butterfly](figures/hold_butterfly.png)
+
+The cell's widths were chosen by a most-probable-failure-point estimator of its hold margin, checked
+against a 2,000-sample Monte Carlo (doc/hold-margin.md).
+
+## Supply current
+
+| Figure | Value | Where | Source |
+|---|---|---|---|
+| Supply current between accesses, clock running | 25.2 uA | tt, no mismatch | read bench, last 0.5 ns of each read cycle |
+| the same, five mismatch seeds | 26.4 to 44.6 uA | tt | read bench |
+| the same, worst of the 30 read runs | 60.5 uA | ff, seed 1 | read bench |
+| Array hold leakage | 0.632 uA | ff, 1.32 V, 105 C | leak bench, extracted array |
+| Calibration logic, energy a cycle after DONE | 0.027 pJ | tt | routed logic in ngspice |
+| Calibration logic, first cycle after DONE | 0.476 pJ | tt | routed logic in ngspice |
+| Calibration logic, leakage | 95 nW and 173 nW | 1.32 V, -40 C and 1.08 V, 125 C | flow's power report, kit Liberty |
+
+Between accesses the macro draws far more than its array leaks, because the shared trim bias and
+every enabled trim leg run all the time. The current therefore grows with the trim codes that
+calibration finds. The macro has no power-down input. The benches measure this current with the
+clock running; the bias and the legs are static and draw it without a clock too, but no bench
+stops the clock.
+
+The co-simulated calibration logic draws no supply current in the macro's benches, so its energy
+comes from the routed gate netlist, simulated on the kit's cells at tt. The first cycle after DONE
+carries the fall of the last gated clock pulse through the logic's clock tree and registers, so a
+read in that cycle would take about 1.78 pJ. Every later read adds 0.027 pJ.
+
+### Beside the kit's 64 by 64 macro
+
+The kit ships a 64-word by 64-bit single-port macro (RM_IHPSG13_1P_64x64_c2_bm_bist, datasheet,
+section "Power Characteristics"). Its figures are averages over its own workload at its own corners,
+so this is a rough comparison.
+
+| Figure | mainarray-sram | Kit's 64 by 64 macro |
+|---|---|---|
+| Energy a cycle, typical | 1.334 pJ for a read of 4 bits (0.33 pJ a bit) | 56.8 pJ (56.8 uW/MHz) for 64 bits (0.89 pJ a bit) |
+| Standby, typical | 25.2 uA (30 uW), clock running, no power-down | 49.5 nW leakage (41 nA at 1.2 V) |
+| Area | array and dummy ring 1,797 um² for 256 bits; periphery not drawn | 50,489 um² for 4,096 bits |
+
+A read of this macro costs a third of the kit macro's energy per bit, but its standby current is
+about 600 times higher, which a store that is idle most of the time will notice.
+
+## What is not characterised
+
+- Setup and hold of A, D and WE. The benches change the inputs at the falling clock edge, so the
+  0.5 ns setup and 0.3 ns hold of the timing table are design targets, not measured limits.
+- Access and energy with a Q load other than 10 fF, and the output's slew.
+- Write-through, back-to-back writes of the same word, and the write margin of any cell other than
+  the far word.
+- Crossings of the operating range (slow and cold, fast and hot at low supply, passives against
+  transistors) are run outside CI and are recorded in doc/notes/crossings.md, on the schematic
+  array. At ss, 1.08 V and -20 C the trim reaches only 42.5 mV.
+- The largest supply move after calibration that still keeps 5 mV of offset.
+- Latch noise beyond the .noise estimate, read disturb of half-selected cells beyond the benches'
+  reads, ageing, supply droop and electromigration.
+- The periphery's layout. Only the array is drawn, and the other blocks carry estimated wire
+  loads.
+- A timing model (Liberty) of the macro.
