@@ -206,3 +206,21 @@ section above, yet its runs took about 58 s each against 45 s in the run of 8e92
 rise is therefore the speed of this machine, which the gap between a run's deck and log cannot
 separate from the work. The new parts add about 26 CPU-minutes, of which the faults are 16: a [[fault]]
 reruns its row's bench at every corner, and the model bench's fault reruns all of its block runs.
+
+### Trapezoidal integration on the whole-macro decks
+
+We reran four run folders of that sign-off with ngspice, each once as it was (gear, from the
+configuration's [spice] options) and once with `method=trap` added to the deck's `.options` line,
+all eight side by side:
+
+| Run | Gear, CPU s | Trap, CPU s | What moved under trap |
+|---|---|---|---|
+| read, tt | 156 | 136 | idle_ua 25.2 to 40.2 uA, energy_pj 1.307 to 1.349, access_ns 1.108 to 1.145 |
+| read, ss sample 5 | 158 | 140 | bl_diff_mv 64.4 to 57.8, access_ns 1.839 to 1.898 |
+| checkerboard, ff | 918 | 777 | nothing; 256 bits |
+| checkerboard, ss | 1,018 | 51 | the run ended after 244 time points without an error line |
+
+The gear runs gave the sign-off's figures exactly. Trap saved 12 to 15% where it ran through, but it
+moved the read figures and stopped the checkerboard at ss, so every deck keeps gear. The idle
+current follows the trim codes, so its 60% rise suggests that calibration ended on other codes;
+the runs did not save them.
