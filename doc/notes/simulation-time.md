@@ -207,6 +207,12 @@ rise is therefore the speed of this machine, which the gap between a run's deck 
 separate from the work. The new parts add about 26 CPU-minutes, of which the faults are 16: a [[fault]]
 reruns its row's bench at every corner, and the model bench's fault reruns all of its block runs.
 
+A second clean-clone sign-off, of 7fdb76c (the same decks, with nothing else running on the
+machine), gave the same figures (values.csv identical) and summed 286.7 CPU-minutes: offset 86.0,
+read 80.5, checkerboard 79.5, faults 18.3, the rest 22.4. The same offset runs thus took 12% less
+than in the run of c4c21b6, so two runs of the same decks on this machine can differ by about 14
+CPU-minutes.
+
 ### Trapezoidal integration on the whole-macro decks
 
 We reran four run folders of that sign-off with ngspice, each once as it was (gear, from the
