@@ -7,19 +7,16 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, read_waves, value_at, wave  # noqa: E402
+from make_vectors import cell_node, cell_of  # noqa: E402
+from measure import RAIL_SHARE, SAMPLE_BEFORE_NS, MeasureError, crossings, read_waves, value_at, wave  # noqa: E402
 
-SAMPLE_BEFORE_NS = 0.1   # cells are judged this long before the next rising edge
-RAIL_SHARE = 0.1         # a node is at its rail within 10% of the supply
 BITS = 4
-COLUMNS_PER_BIT = 4
 
 
 def cell_nodes(word, bit, instance="xdut"):
     """q and qb of one cell of the word, as the extracted array names them."""
-    row, column = word >> 2, COLUMNS_PER_BIT * bit + (word & 3)
-    cell = f"{instance}.xarray.xr{row}c{column}"
-    return f"v({cell}_q)", f"v({cell}_qb)"
+    row, column = cell_of(word, bit)
+    return cell_node(instance, row, column, "q", "extracted"), cell_node(instance, row, column, "qb", "extracted")
 
 
 def write_edge(waves, vdd):

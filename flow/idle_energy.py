@@ -1,9 +1,13 @@
 """Supply energy of the routed calibration logic in the clock cycles after DONE, on the kit's cells in ngspice."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from measure import crossings  # noqa: E402
 
 PERIOD_NS = 5.0
 FIRST_EDGE_NS = 5.0
@@ -82,17 +86,6 @@ def deck(header, cells_library, logic_netlist, pins, cycles=MEASURED_CYCLES, pat
         ".end",
     ]
     return "\n".join(lines) + "\n", len(saved)
-
-
-def crossings(time, signal, level, rising=True):
-    """Times where signal crosses level in one direction, linearly interpolated."""
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    share = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def cycle_energies(time, current, vdd, edges):

@@ -27,7 +27,6 @@ import spice  # noqa: E402
 ROWS = COLUMNS = 16
 FAR_WORD = 63
 BITS = 4
-COLUMNS_PER_BIT = 4
 FAR_DATA = 0x5                 # two columns read a 0 and two a 1
 STATE_SEED = 7                 # power-up state of the other cells, as in the read bench
 
@@ -334,7 +333,7 @@ def includes(paths):
 
 
 def word_columns(word=FAR_WORD):
-    return [COLUMNS_PER_BIT * bit + (word & 3) for bit in range(BITS)]
+    return [make_vectors.cell_of(word, bit)[1] for bit in range(BITS)]
 
 
 def far_state():
@@ -347,13 +346,8 @@ def far_state():
 
 
 def cell_lines(state, card):
-    lines = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            high = state[row][column]
-            cell = f"xarray.xr{row}c{column}"
-            lines.append(f"{card} v({cell}_q)={'{vdd}' if high else '0'} v({cell}_qb)={'0' if high else '{vdd}'}")
-    return lines
+    """The live cells' states, with the array placed at the deck's top."""
+    return make_vectors.state_lines(state, "", card=card)
 
 
 def nodeset_lines(nodes, per_line=6):
