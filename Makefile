@@ -85,8 +85,8 @@ TRIM_TABLE := $(BUILD)/trim_table
 trim-table: all
 	rm -rf $(TRIM_TABLE)
 	for supply in 1.08 1.32; do \
-		signoff sim signoff/sram64x4.toml trim --corner tt,ss,ff,sf,fs --at vdd=$$supply --out $(TRIM_TABLE)/corners_$$supply || exit 1; \
-		signoff sim $(CROSSINGS) trim --corner ss_cold,ff_low_hot,ss_bcs,ff_wcs --at vdd=$$supply --out $(TRIM_TABLE)/crossings_$$supply || exit 1; \
+		signoff sim signoff/sram64x4.toml trim --corner tt,ss,ff,sf,fs --at vdd=$$supply --at trim_passes=4 --out $(TRIM_TABLE)/corners_$$supply || exit 1; \
+		signoff sim $(CROSSINGS) trim --corner ss_cold,ff_low_hot,ss_bcs,ff_wcs --at vdd=$$supply --at trim_passes=4 --out $(TRIM_TABLE)/crossings_$$supply || exit 1; \
 	done
 	$(PYTHON) tools/trim_table.py $(TRIM_TABLE) --corners tt,ss,ff,sf,fs,ss_cold,ff_low_hot,ss_bcs,ff_wcs
 

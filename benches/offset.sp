@@ -125,6 +125,15 @@ xcblb15 blb15 0 cparasitic c={cbitline}
 .csparam read_supply={read_vdd}
 .csparam calibration_supply={vdd}
 
+* Threshold shifts (V) added to xnin of each amplifier before the transient, to place an offset where
+* a case needs it. A positive shift moves the searched offset down by about as much (1.04 mV per mV
+* at ss). A shift adds to the sample's own mismatch, and 0 leaves the device as it is.
+.param input_shift0=0 input_shift1=0 input_shift2=0 input_shift3=0
+.csparam shift0={input_shift0}
+.csparam shift1={input_shift1}
+.csparam shift2={input_shift2}
+.csparam shift3={input_shift3}
+
 * Each search step sets the differential 2 ns before a rising edge, and reads Q 3 ns after it. The
 * clock starts at 35 ns, and cycles 1 to 6 search the untrimmed offset. RST_N is released at 48 ns,
 * so the synchroniser runs during cycles 4 to 6 and CAL rises at 62.5 ns, after the last untrimmed
@@ -146,6 +155,31 @@ let settle = 40e-9 * crossing
 let wake_cycles = 18
 let search_edge = 102.5e-9 + 5e-9 * wake_cycles + 2.5e-9 + settle
 let stop_time = search_edge + 30e-9
+
+* added input offsets
+if shift0 ne 0
+  let base = @n.xsa0.xnin.nsg13_lv_nmos[delvto]
+  alter @n.xsa0.xnin.nsg13_lv_nmos[delvto] = base + shift0
+end
+if shift1 ne 0
+  let base = @n.xsa1.xnin.nsg13_lv_nmos[delvto]
+  alter @n.xsa1.xnin.nsg13_lv_nmos[delvto] = base + shift1
+end
+if shift2 ne 0
+  let base = @n.xsa2.xnin.nsg13_lv_nmos[delvto]
+  alter @n.xsa2.xnin.nsg13_lv_nmos[delvto] = base + shift2
+end
+if shift3 ne 0
+  let base = @n.xsa3.xnin.nsg13_lv_nmos[delvto]
+  alter @n.xsa3.xnin.nsg13_lv_nmos[delvto] = base + shift3
+end
+let shifted = vector(4)
+let shifted[0] = 1000 * @n.xsa0.xnin.nsg13_lv_nmos[delvto]
+let shifted[1] = 1000 * @n.xsa1.xnin.nsg13_lv_nmos[delvto]
+let shifted[2] = 1000 * @n.xsa2.xnin.nsg13_lv_nmos[delvto]
+let shifted[3] = 1000 * @n.xsa3.xnin.nsg13_lv_nmos[delvto]
+echo "xnin delvto each (mV): $&shifted"
+
 stop when time > 33n
 tran 1n $&stop_time uic
 let supply = v(vdd)[length(v(vdd)) - 1]

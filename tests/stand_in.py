@@ -17,13 +17,16 @@ def with_parameters(model, parameters):
     return model
 
 
-def run_deck(bench, model, file_name, preamble=()):
+def run_deck(bench, model, file_name, preamble=(), parameters=()):
     """Run the bench with the stand-in written to file_name and included after the title, the supply and the
-    preamble lines, and return every figure printed as 'name = value'."""
+    preamble lines, and return every figure printed as 'name = value'. Parameters go before the final .end,
+    where signoff puts those of --at, so that they win over the deck's own."""
     lines = Path(bench).read_text().splitlines()
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / file_name).write_text(model)
-        deck = [lines[0], ".param vdd=1.2", *preamble, f".include {file_name}"] + lines[1:]
+        end = len(lines) - 1 if lines[-1].strip().lower() == ".end" else len(lines)
+        settings = [f".param {name}={value}" for name, value in parameters]
+        deck = [lines[0], ".param vdd=1.2", *preamble, f".include {file_name}"] + lines[1:end] + settings + lines[end:]
         (Path(folder) / "run.sp").write_text("\n".join(deck) + "\n")
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=300)

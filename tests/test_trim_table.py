@@ -12,8 +12,8 @@ import trim_table  # noqa: E402
 LOG = "code 15 offset 66.06 mV\nspan_mv = {span}\nlsb_mv = {lsb}\nworst_step_lsb = {worst}\n"
 
 
-def write_run(folder, corner, supply, span, lsb, worst):
-    run = Path(folder, f"{corner}_{supply}", "spec", "trim", f"{corner}_vdd_{supply}")
+def write_run(folder, corner, supply, span, lsb, worst, passes=""):
+    run = Path(folder, f"{corner}_{supply}", "spec", "trim", f"{corner}{passes}_vdd_{supply}")
     run.mkdir(parents=True)
     (run / "run.log").write_text(LOG.format(span=span, lsb=lsb, worst=worst))
 
@@ -23,7 +23,7 @@ class TrimTable(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_run(folder, "tt", "1.08", 60.0, 4.0, 0.2)
             write_run(folder, "tt", "1.32", 70.0, 4.5, 0.25)
-            write_run(folder, "ss_cold", "1.08", 42.5, 2.83, 1.5)
+            write_run(folder, "ss_cold", "1.08", 42.5, 2.83, 1.5, passes="_trim_passes_4.0")
             write_run(folder, "ss_cold", "1.32", 55.0, 3.6, 0.5)
             text = trim_table.table(trim_table.collect(folder), ["ss_cold", "tt"])
         lines = text.splitlines()

@@ -28,10 +28,11 @@ def figures(text):
 
 
 def collect(folder):
-    """{(supply, corner): figures} of every trim run below folder, whose names end in _vdd_1.08 or _vdd_1.32."""
+    """{(supply, corner): figures} of every trim run below folder, whose names end in _vdd_1.08 or _vdd_1.32,
+    after the number of passes where the run names one."""
     runs = {}
     for log in sorted(Path(folder).glob("**/spec/trim/*/run.log")):
-        match = re.fullmatch(r"(.+)_vdd_(\d\.\d+)", log.parent.name)
+        match = re.fullmatch(r"(.+?)(?:_trim_passes_[\d.]+)?_vdd_(\d\.\d+)", log.parent.name)
         if not match:
             raise TableError(f"{log.parent.name} names no supply")
         corner, supply = match.groups()
