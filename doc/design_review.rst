@@ -167,9 +167,9 @@ below. "Covered by" names a bench of ``signoff/sram64x4.toml`` unless it says ot
      - serious
      - A constant unit current was built and measured. It moved the step 12% the other way, because
        the latch's own gain rises with the supply, and it spread the step from 3.3 to 9.3 mV over
-       the corners. The shared bias now adds a constant-gm core and a triode reference, which moves
-       the step by 7% over the supply at tt (design note "The shared trim bias"). Its unit current
-       still follows the supply, which stands in ``signoff/pending``.
+       the corners. The shared bias now sums a core and a triode reference (R32), and the step moves
+       by 2 to 7% over the supply (design note "The shared trim bias"). Its unit current still
+       follows the supply, which stands in ``signoff/pending``.
      - ``trim`` at every corner; the supply crossing in doc/notes/crossings.md; ``bias``
        (startup_ns, project row trim_bias_startup)
    * - R17
@@ -192,7 +192,7 @@ below. "Covered by" names a bench of ``signoff/sram64x4.toml`` unless it says ot
    * - R19
      - The per-amplifier references drew 12 uA at code 0 and up to about 250 uA at full codes.
      - minor
-     - One bias block of 17 to 28 uA replaces the four references and their boost copies; the legs
+     - One bias block of 15 to 28 uA replaces the four references and their boost copies; the legs
        still draw their code's current. The datasheet will report the macro's standby current.
      - ``bias`` (supply_ua)
 
@@ -212,9 +212,9 @@ once more, by reviewers who saw the requirements and the design as built.
      - At ss, 1.08 V and -20 C (a crossing) the trim reached 42.5 mV, because the unit current fell
        to 0.91 uA.
      - serious
-     - The bias's output diode is 5.3 unit legs wide and its output 3.5 times its mirror diode, so
-       a unit leg carries 31% more: 1.20 uA and 51.5 mV there, and a mean step of at most 7.0 mV
-       (6.5 mV at fs) over the five corners and four crossings at both ends of the supply.
+     - The bias was resized and, after R32, rebuilt: the trim reaches 62.8 mV there and at least
+       53.4 mV at every corner and crossing at both ends of the supply, with a mean step of at most
+       5.2 mV.
      - ``trim`` (span_mv, lsb_mv) at every corner; ``make trim-table`` (design note "The shared trim
        bias", section "Reach")
    * - R23
@@ -275,3 +275,21 @@ once more, by reviewers who saw the requirements and the design as built.
        from the routed netlist on the kit's cells (the kit has no Liberty at ff, 1.32 V and 105 C):
        4.4 uA, stated beside it in the datasheet.
      - ``standby`` (standby_current); ``fsm_flow`` (leakage_ff_hot_nw)
+
+A run of the trim as the macro fires it found one more fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R32
+     - With sram_ctrl's 200 ps SAE edge the pair decided before the trim current arrived (reach
+       32 mV at ss, -20 C).
+     - serious
+     - The tail fires one stage after the trim switches open; a threshold-referenced bias core.
+     - ``trim``; ``offset`` (offset_trimmed_rounding)

@@ -12,21 +12,25 @@ xnin sense sense_b tail VSS sg13_lv_nmos w=2u l=0.4u ng=2 as=0.68p ad=0.38p ps=5
 xninb sense_b sense tail VSS sg13_lv_nmos w=2u l=0.4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ mirror of xnin
 xpup sense sense_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ restores the winning node, off until the nodes split
 xpupb sense_b sense VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of xpup
-xntail tail SAE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ pulls the tail near ground so the pair fires with its full overdrive
+xntail tail out_d VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ pulls the tail near ground so the pair fires with its full overdrive
 xwsense sense VSS cparasitic c=1.5f
 xwsenseb sense_b VSS cparasitic c=1.5f
 
 * trim legs
-* Each unit is a current sink of about 2 uA from the shared BIAS, and the sign and magnitude arrive
-* already decoded into leg enables. An enabled leg runs all the time, from VDD while SAE is low and
-* from its latch node while SAE is high, so only a current steps in when the latch fires. A switched gate
-* would inject many times the charge of one step. The latch node sees a single drain. The enable switches
-* sit at the leg drains: a switch at the source left the disabled legs' sources floating, charged by the
-* last decisions, and they drew a leftover current at the next SAE.
+* Each unit is a current sink of about 0.6 uA from the shared BIAS, and the sign and magnitude arrive
+* already decoded into leg enables. An enabled leg runs all the time, from VDD through xprz until the
+* tail fires and from its latch node after, so only a current steps in when the latch fires. A switched
+* gate would inject many times the charge of one step. The latch node sees a single drain. The enable
+* switches sit at the leg drains: a switch at the source left the disabled legs' sources floating, charged
+* by the last decisions, and they drew a leftover current at the next SAE.
+* The tail and xprz switch on out_d, one stage after xpjz opens on sae_b, so that the trim current is on
+* the latch node before the pair starts its decision, whatever the edge rate of SAE. With the tail on SAE
+* itself, the 200 ps edge from sram_ctrl started the decision before the trim arrived, and the reach fell
+* to 32 mV at ss, 1.08 V and -20 C.
 
 * legs on sense, favour Q = 0
 xpjz sense sae_b sink_zero VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ passes the high start of the node, where the decision is made
-xprz sink_zero SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds the shared node near VDD, its drop is linear in the code
+xprz sink_zero out_d VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds the shared node near VDD, its drop is linear in the code
 xcsz VSS sink_zero VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slows the shared node in the gap between the two switches
 xnkz sink_zero VDD legs_zero VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, keeps the leg drains still while the latch node swings
 xlz0 drain_zero0 BIAS VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
@@ -42,7 +46,7 @@ xszh legs_zero EN_ZERO_HALF drain_zero_half VSS sg13_lv_nmos w=0.15u l=0.13u as=
 
 * legs on sense_b, favour Q = 1
 xpjo sense_b sae_b sink_one VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ mirror of xpjz
-xpro sink_one SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ mirror of xprz
+xpro sink_one out_d VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ mirror of xprz
 xcso VSS sink_one VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of xcsz
 xnko sink_one VDD legs_one VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of xnkz
 xlo0 drain_one0 BIAS VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
@@ -68,8 +72,8 @@ xlob legs_one BIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98
 * it was charged by the last result, and that memory decided near-balanced inputs.
 xnsi sae_b SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fast, it opens the trim switches with SAE
 xpsi sae_b SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fast, it opens the trim switches with SAE
-xndl out_d sae_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ delay stage
-xpdl out_d sae_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ delay stage
+xndl out_d sae_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fires the tail, about 9 fF
+xpdl out_d sae_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ fires the tail; wider made the read 0.035 pJ dearer for the same reach
 xndo out_b out_d VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ delay stage
 xpdo out_b out_d VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ delay stage
 xnra reset sense VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate on the latch node

@@ -1,17 +1,18 @@
 * sram_trim_bias
 .subckt sram_trim_bias SLEEP BIAS VDD VSS
 
-* constant-gm core
+* threshold-referenced core
+* xnfollow holds ref at the gate-source voltage of xnref, so the core current is that voltage over xr.
 xpmirror mirror mirror VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror diode, small so that the core starts within 20 ns
 xpcore gate mirror VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of xpmirror
-xndiode gate gate VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak inversion
-xnwide deep gate degen VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=0.8p ad=0.8p ps=6u pd=6u $ four times xndiode, its gate-source difference sits on xr
-xncas mirror cascode deep VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the drain of xnwide still as the supply moves
-xr degen VSS VSS rppd w=0.5u l=80u $ sets the core current; p+ poly for its small spread and temperature coefficient
+xnref gate ref VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak inversion, its gate-source voltage falls with temperature
+xnfollow mirror gate ref VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ follower, closes the loop
+xcgate VSS gate VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ damps the loop, which rang at 90 MHz at ff, 1.32 V and -20 C without it
+xr ref VSS VSS rppd w=0.5u l=400u $ about 1.5 uA at tt; p+ poly for its small spread and temperature coefficient
 
 * cascode gate
 xpcas cascode mirror VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of xpmirror
-xncasd cascode cascode VSS VSS sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so its gate sits about 0.25 V above the xnwide gate
+xncasd cascode cascode VSS VSS sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so that the copy node under xncopyc sits 0.15 to 0.3 V up
 
 * start-up
 * With no current in the core, kick rises through the weak xpkick and pulls the mirror on. The
@@ -22,23 +23,24 @@ xnclear kick cascode VSS VSS sg13_lv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1
 xnkick mirror kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pulls the mirror on
 
 * triode reference
-* A unit current from the core alone rises with temperature while the latch's gain falls, so the trim
-* step spread from 3.3 mV at ff to 9.3 mV at ss. The triode reference follows the latch across the
-* corners but also follows the supply. The unit current is the sum of both.
+* The amplifier's trim step for a given unit current rises with temperature and falls as the supply
+* rises. The core's current falls with temperature and the triode reference's rises with the supply,
+* so the unit current takes about 30% from the core and 70% from the triode reference at tt, which
+* holds the step within 4.0 to 5.1 mV over the corners and crossings.
 xptriode triodedrain VSS VDD VDD sg13_lv_pmos w=0.4u l=4.8u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ triode, gate at VSS
 xntriodeon triodedrain awake triode VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ off state; on the drain side, where xptriode is saturated, and 2 um keeps the unit current within 0.1%
-xntriode triode triode VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xndiode
+xntriode triode triode VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak inversion
 
 * buffer
 * The output PMOS gates would slow the core's mirror, so they hang on a diode of their own.
-xncopy copy gate VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of xndiode
+xncopy copy ref VSS VSS sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 0.8 of xnref, the core's share
 xncopyt copy triode VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of xntriode, adds its current
-xncopyc source cascode copy VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, as xncas
+xncopyc source cascode copy VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, holds the copy node still as the supply moves
 xpsource source source VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode of the output mirror
 
 * output
-xpout BIAS source VDD VDD sg13_lv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 3.5 times xpsource, settles the 0.45 pF of leg gates within 65 ns
-xndrive BIAS BIAS VSS VSS sg13_lv_nmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 5.3 unit legs wide; with xpout a unit leg carries 31% more than at 6 units and 3 times xpsource, so that the trim reaches 50 mV at ss, 1.08 V and -20 C
+xpout BIAS source VDD VDD sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2.5 times xpsource, settles the 0.45 pF of leg gates within 60 ns
+xndrive BIAS BIAS VSS VSS sg13_lv_nmos w=2.1u l=2u ng=14 as=0.714p ad=0.406p ps=13.72u pd=7.42u $ 14 unit legs in fingers of the unit's width; a single wide finger gave the unit leg 0.7 to 1.5 times its share between corners
 
 * off state
 * While SLEEP is high every node sits at a rail, so the supply current falls to leakage within
@@ -54,6 +56,5 @@ xnkickoff kick SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=
 xngateoff gate SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ clamp, minimum for its leakage
 xncascodeoff cascode SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xngateoff
 xntriodeoff triode SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xngateoff
-xndeepoff deep SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xngateoff
 xncopyoff copy SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xngateoff
 .ends sram_trim_bias

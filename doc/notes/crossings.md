@@ -8,24 +8,26 @@ sram_colmux, sram_sa, sram_trim_bias and the calibration logic, the trim bench t
 leak bench the array and the bias bench the trim bias. All runs are on the schematic, without
 mismatch except the supply crossing. The read and leak figures are from 2026-12-26, after the hold
 estimator resized the cell (pull-down 0.26 um, pull-up 0.16 um), and were taken before the
-power-down and the larger trim bias output; the trim and bias figures are from the bias with that
-output (2026-12-26), and the supply crossing's offsets from 2026-12-25. The hold estimate at its crossings is in the
+power-down and the larger trim bias output; the trim and bias figures are from the amplifier whose
+tail fires on out_d and the threshold-referenced bias (2026-12-27, the trim bench fired by sram_ctrl),
+and the supply crossing's offsets from 2026-12-25. The hold estimate at its crossings is in the
 section "Crossings" of "Hold margin of the cell".
 
 | Crossing | Corner | Read (bits, access, swing) | Trim reach | Array leakage | Bias start-up |
 |---|---|---|---|---|---|
-| slow and cold | ss, 1.08 V, -20 C, wcs | 8, 1.84 ns, 250 mV | 51.5 mV | 0.0002 uA | 47.2 ns |
-| fast and hot at low supply | ff, 1.08 V, 105 C, bcs | 8, 1.11 ns, **334 mV** | 99.3 mV | 0.57 uA | 64.1 ns |
-| slow with fast passives | ss, 1.08 V, 105 C, bcs | 8, 1.77 ns, 264 mV | 81.9 mV | 0.0092 uA | 61.0 ns |
-| fast with slow passives | ff, 1.32 V, -20 C, wcs | 8, 0.75 ns, **380 mV** | 70.3 mV | 0.010 uA | 32.8 ns |
+| slow and cold | ss, 1.08 V, -20 C, wcs | 8, 1.84 ns, 250 mV | 62.8 mV | 0.0002 uA | 45.0 ns |
+| fast and hot at low supply | ff, 1.08 V, 105 C, bcs | 8, 1.11 ns, **334 mV** | 60.1 mV | 0.57 uA | 52.0 ns |
+| slow with fast passives | ss, 1.08 V, 105 C, bcs | 8, 1.77 ns, 264 mV | 76.5 mV | 0.0092 uA | 58.6 ns |
+| fast with slow passives | ff, 1.32 V, -20 C, wcs | 8, 0.75 ns, **380 mV** | 56.9 mV | 0.010 uA | 28.2 ns |
 
 Figures in bold miss their rows. Every read was correct, and the far wordline was down when SAE
 fired (at most -3.3 mV).
 
-- The trim reached only 42.5 mV at ss and -20 C with the earlier bias output, because the unit
-  current fell to 0.91 uA there (both the constant-gm core and the triode reference are weakest
-  cold on slow silicon). The larger output gives 1.20 uA and 51.5 mV (design note "The shared trim
-  bias", section "Reach", which also holds the trim at both ends of the supply).
+- The trim reached only 42.5 mV at ss and -20 C with an earlier bias output, and 32.1 mV once the
+  trim bench fired SAE from sram_ctrl, because the tail then started the decision before the trim
+  current arrived. With the tail on out_d and the threshold-referenced bias it reaches 62.8 mV there
+  (design note "Sense amplifier trim", section "SAE from the control block"; design note "The
+  shared trim bias", section "Reach", which also holds the trim at both ends of the supply).
 - The bitline swing misses 300 mV at both fast crossings, as it does at ff and fs (design note "The
   read wordline pulse").
 
@@ -47,5 +49,5 @@ Three of the 40 moved amplifiers end above 5 mV. In each, the code chosen at one
 whole step away from the code the other supply would choose. In two of them the amplifier's own
 untrimmed offset also moves by 3 mV between the supplies (sample 5, amplifier 3: -5.5 mV at 1.08 V
 and -8.5 mV at 1.32 V), which no bias can follow. Where the two supplies choose the same code, the
-moved residual is within 0.25 mV of the one measured at the new supply. The trim step moves by 7%
+moved residual is within 0.25 mV of the one measured at the new supply. The trim step moves by 5%
 over the range at tt (design note "The shared trim bias"). The miss is listed in signoff/pending.

@@ -35,11 +35,10 @@ the raised output.
 ## The wake count
 
 The wake count is set by the time the unit current, not BIAS, comes within 1% of its settled value
-after SLEEP falls (bias bench, wake_unit_ns). It is 72.0 ns at ss, the slowest of the five corners
-and four crossings, with the bias's final output, and was up to 78.7 ns over 40 mismatch seeds at ss
-with the earlier output; a wire of 30 fF on BIAS added about 5 ns (design note "The shared trim
-bias", section "Off state and wake"). 18 cycles give 90 ns
-from SLEEP falling to DONE. DONE then rises 92.6 ns after the edge that takes PD low, in every run of
+after SLEEP falls (bias bench, wake_unit_ns). It is 69.6 ns at ss, the slowest of the five corners
+and four crossings, and was up to 75.8 ns over 20 mismatch samples at ss; a wire of 30 fF on BIAS
+added about 5 ns with an earlier bias core (design note "The shared trim bias", section "Off state and
+wake"). 18 cycles give 90 ns from SLEEP falling to DONE. DONE then rises 92.6 ns after the edge that takes PD low, in every run of
 the offset bench.
 
 ## Runs

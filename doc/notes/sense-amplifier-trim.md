@@ -10,27 +10,29 @@ These were met while designing the trim of sram_sa on its own bench.
 - The legs' shared node held about 40 fF while at 0 V, because its legs were in triode. It is now
   held at VDD through a cascode.
 - Switching leg sources kicked the shared bias and left the trim 14 mV weak after a code change of
-  0 to 15 at tt. Copies of the bias reference are switched in while CAL is high. They must be exact
-  copies, because wider boost devices moved the bias by 25 to 40 mV.
+  0 to 15 at tt. The legs are switched at their drains instead, and the bias no longer changes with
+  CAL.
 - The output latch left a 3.5 mV memory of the last result, because its load depends on the state
-  and kicked the latch nodes during the common-mode dip. The set and reset gates now open two
-  stages after SAE, which brought the memory under 0.5 mV.
+  and kicked the latch nodes during the common-mode dip. The set and reset gates now open on out_b,
+  one stage after the tail fires (section "SAE from the control block"), and the memory is under
+  0.3 mV.
 
 ## Uneven steps
 
-The offset against code compressed at large codes and low supply. With the first trim bias (diode of
-six unit legs) the trim bench at ss and 1.08 V gave steps of about 6.2 mV a code near code 0 and
-3.6 mV a code from 8 to 15, a worst step of 1.72 LSB, and 2.12 LSB at fs and 1.08 V. With the
-present bias, whose unit current is 31% larger, worst_step_lsb was 0.81 to 1.76 at 1.32 V and 1.33
-to 3.38 at 1.08 V over the five corners and four crossings. The offset still rose with every code,
-and offset_trimmed was at most 4.875 mV on the 100 runs of the sign-off of 65c6795, largest at ss
-where the uneven steps near the chosen code set the residual.
+While the tail fired on SAE itself, the offset against code compressed at large codes and low
+supply. With the first trim bias (diode of six unit legs) the single-amplifier trim bench of then,
+whose SAE came from an ideal source, gave steps of about 6.2 mV a code near code 0 and 3.6 mV a code
+from 8 to 15 at ss and 1.08 V, a worst step of 1.72 LSB, and 2.12 LSB at fs and 1.08 V. With the
+constant-gm blend whose unit current was 31% larger, worst_step_lsb was 0.81 to 1.76 at 1.32 V and
+1.33 to 3.38 at 1.08 V over the five corners and four crossings. The offset still rose with every
+code, and offset_trimmed was at most 4.875 mV on the 100 runs of the sign-off of 65c6795, largest at
+ss where the uneven steps near the chosen code set the residual. The section "SAE from the control
+block" found the cause of the lateness that this section traced, and its fix evened the steps.
 
 The figures below are from runs on 2026-12-26, either `signoff sim` runs or hand runs of copies of
-their decks with the one change named. In those runs every trial of the trim bench started with the
+their decks with the one change named. In those runs every trial of that bench started with the
 output latch at Q = 0 (an .ic on xsa.hold_q), because its operating point was left at either side
-from trial to trial and moved the threshold by up to 2 mV at ss, 1.08 V and -20 C; the committed
-bench does not do that yet.
+from trial to trial and moved the threshold by up to 2 mV at ss, 1.08 V and -20 C.
 
 ### Cause
 
@@ -88,8 +90,8 @@ at fs and 39% at ss_cold, so it cannot buy reach either.
 
 The best even-stepped version that stays near the energy budget skews the sae_b inverter (NMOS 2 um,
 PMOS 0.3 um), so that xpjz joins the shared node to the latch node earlier in the common-mode dip,
-widens both cascodes to 8 um, and takes the unit current back to 0.76 times the present one (output
-diode 1.05 um with the 7 um output), because with the present bias its mean step reached 8.24 mV at
+widens both cascodes to 8 um, and takes the unit current back to 0.76 times that of the constant-gm
+blend (output diode 1.05 um with the 7 um output), because with the blend its mean step reached 8.24 mV at
 fs and 1.08 V and the offset bench at ss ended at 6.125 and 5.125 mV on two of three seeds. On hand
 runs of copies of the `signoff sim` decks it gave:
 
@@ -110,6 +112,96 @@ seeds each), and the bias bench a start-up of 56.3 ns and a wake of 63.1 ns at s
 0.3 LSB at the hot corners at 1.08 V and the 8 mV step at ff_low_hot, 1.08 V, and the read bench at
 tt gave 1.3771 pJ and 1.3985 to 1.4475 pJ over five seeds. With the calibration logic's 0.055 pJ
 that trimmed read is 1.502 pJ, over the 1.5 pJ of the goal read_energy_trimmed_with_logic, so the
-legs were left as they are and trim_step_linearity stays in signoff/pending. The same runs showed
-that the output latch's memory of the last result is 1.8 to 2 mV at ss_cold and 1.08 V (Q = 0
-against Q = 1 at the start of a trial), above the 0.5 mV recorded above; it has not been changed.
+legs were left as they were. The same runs showed that the output latch's memory of the last result
+was 1.8 to 2 mV at ss_cold and 1.08 V (Q = 0 against Q = 1 at the start of a trial).
+
+## SAE from the control block
+
+The single-amplifier trim bench fired SAE and SAEQ_B from ideal sources with 50 ps edges through
+1 kOhm. In the macro, sram_ctrl drives SAE through xnso and xpso into the four amplifiers, and its
+rise takes about 200 ps (10 to 90%, tt). The trim bench now clocks sram_ctrl at 200 MHz in read
+cycles into four amplifiers behind their column muxes and searches all four at once, each at its
+own code. On the amplifier as it then was (tail on SAE), the reach fell short of 50 mV
+(`signoff sim`, 2026-12-27, reltol 5e-6):
+
+| Corner | Single-amplifier bench (mV) | Bench fired by sram_ctrl (mV) |
+|---|---|---|
+| tt | 77.0 | 49.0 |
+| ss | 77.4 | 47.7 |
+| sf | 63.7 | 44.0 |
+| ss, 1.08 V, -20 C | 51.5 | 32.1 |
+
+The reach needs a tight tolerance on this deck: at sf it was 41.0, 43.5, 44.0 and 44.0 mV at reltol
+1e-4, 2e-5, 5e-6 and 1e-6, so the bench runs at 5e-6.
+
+The same lateness left one residual above 5 mV at ss. The offset bench took threshold shifts on its
+input pairs, and with 2.1 mV on amplifier 1, that amplifier of sample 2 lay at 3.5 mV before
+calibration, just past the search's rounding point between codes 0 and 1. The search took code 1,
+whose step there was about 8.6 mV, and left -5.125 mV (1.5 and 1.8 mV of shift left -4.375 and
+-4.875 mV, and 2.4 mV kept code 0). Its rounding point lay below 3.5 mV, under half of its step, so
+an offset between them ended further from zero than it began. Without mismatch the first step at ss
+was 7.45 mV on the offset bench, the rounding point 3.0 to 3.4 mV, and no shift took an amplifier
+above 5 mV. That case stays
+as the row offset_trimmed_rounding. The mismatch draws follow the netlist, so in the present design
+sample 2's amplifier 1 is another amplifier, and the row judges the same shift on it.
+
+### Cause
+
+The tail xntail took its gate from SAE and conducted from SAE's threshold. The legs reach the latch
+node only through xpjz, which opened when the amplifier's own inverter had turned SAE round (sae_b
+below about 0.8 V). In a probe of the deck at tt (code 0, no input), the tail node began to fall
+about 60 ps before xpjz opened, and the latch nodes were then already on their common-mode dip. The
+pair had made most of its decision before the trim current arrived, and a side whose shared node a
+large code had pulled down gave back less charge when xpjz did open, which is the compression of
+the section above. A sharp SAE hid most of this.
+
+### Fix
+
+The tail and xprz now switch on out_d, the stage after sae_b, which was already the first delay
+stage of the output set and reset. xpjz opens as sae_b falls, and one stage later out_d fires the
+tail and turns xprz off together. The leg current then flows from the latch node from the first
+moment of the decision, and the ordering no longer depends on SAE's edge. xndl and xpdl, which now
+drive the tail's gate, are 0.6 and 1.2 um (from 0.3 and 0.6 um).
+
+With the unit current left as it was, the trim became four times as effective and linear in the
+code: 194 mV of reach at tt, 153 mV at sf and 132 mV at ss, 1.08 V and -20 C, with the first step
+within 10% of the mean step (1u and 2u for xndl and xpdl, xnsi 1u). The unit current was therefore
+cut, and the bias block's constant-gm core replaced. The step per microampere of unit current, taken
+from trim and bias runs at eight of the nine corners and crossings, rises with temperature (by about 30% from -20 to
+105 C) and falls as the supply rises (by about 30% from 1.08 to 1.32 V), while the constant-gm core's
+current rose 2.5 times from -20 to 105 C at ss. With the old blend scaled down, the mean step spread
+from 3.3 mV at ss, 1.08 V, -20 C to 9.6 mV at ff, 1.08 V, 105 C. A core that holds a gate-source
+voltage across a resistor falls with temperature, and about 30% of it with 70% of the triode
+reference keeps the step nearly flat (design note "The shared trim bias").
+
+| Attempt | Figures (trim bench, reltol 5e-6) | Failing case |
+|---|---|---|
+| sae_b inverter skewed (NMOS 2 um, PMOS 0.3 um), tail on SAE | reach 98.4 mV at tt, first step 8.9 mV against a mean of 6.6 mV | the steps still compress |
+| tail and xprz on out_d, xndl and xpdl 1u and 2u, xnsi 1u | reach 132 to 194 mV, mean step 8.8 to 12.9 mV (tt, sf, ss_cold) | step too large; read 0.090 pJ dearer at tt |
+| the same, tail on out_d with xndl and xpdl 0.5u and 1u, xprz on SAE or on out_d | first step 29.9 and 17.3 mV at tt, against 13.6 mV | the step grows with the delay from xpjz to the tail |
+| tail and xprz on out_d, output diode 13 units, constant-gm blend | mean step 3.28 mV (ss_cold) to 9.59 mV (ff_low_hot) | reach 49.1 mV at ss_cold, half a step of 4.8 mV at ff_low_hot |
+| threshold-referenced core, diode 12 units, xndl and xpdl 1u and 2u | mean step 3.80 (ff_wcs) to 5.05 mV (ss_bcs) | read 1.3893 pJ at tt, 0.059 pJ dearer |
+| the same with xndl and xpdl 0.6u and 1.2u, xnsi 0.6u, diode 14 units (built) | see below | none |
+
+The bias block's output diode is now drawn in fingers of the unit leg's width. As a single wide
+finger, the share of its current that a unit leg takes moved by a factor of two between corners in
+weak inversion, because the narrow unit leg's threshold differs from the wide diode's.
+
+### Figures
+
+Runs of the built amplifier and bias (`signoff sim`, 2026-12-27, schematic):
+
+| Bench | Figures |
+|---|---|
+| trim, all four passes, 1.08 and 1.32 V, five corners and four crossings | reach 53.4 to 78.0 mV, mean step 3.56 to 5.21 mV, step error at most 0.13 LSB; sign decided at 0.51 to 0.63 of the first step and the last bit at 0.38 to 0.48 (design note "The shared trim bias", section "Reach") |
+| trim at tt and ss, 1.08 V and -20 C, reltol 1e-4, 2e-5, 5e-6 and 1e-6 | 64.0, 63.2, 62.8, 62.6 mV and 63.3, 62.8, 62.8, 62.6 mV |
+| offset, samples 1 to 3 at ss and fs | after calibration at most 3.125 mV (ss) and 1.875 mV (fs); before, up to 21.5 mV |
+| offset_trimmed_rounding, samples 1 and 2 at ss | 2.875 mV |
+| read at tt, five samples | 1.3529 pJ without mismatch, 1.3617 to 1.4067 pJ with it; access 1.102 ns |
+| trim bench with a preset cycle of 100 mV of either sign before each search step, code 0 | threshold 0.29 mV apart at ss, 0.06 mV at tt and at ss, 1.08 V, -20 C |
+
+The untrimmed offsets are larger than before. Over samples 1 to 3 at ss the largest was 17.5 mV,
+against 14.5 mV over samples 1 to 3 of the earlier amplifier (the draws follow the netlist, so these
+are other amplifiers), and the 24 offsets at ss and fs had a root mean square of 13.2 mV. Which
+devices add the difference was not traced. The reach at the five corners, at least 59.3 mV, covers
+about four and a half times that.
