@@ -276,7 +276,8 @@ once more, by reviewers who saw the requirements and the design as built.
        4.4 uA, stated beside it in the datasheet.
      - ``standby`` (standby_current); ``fsm_flow`` (leakage_ff_hot_nw)
 
-A run of the trim as the macro fires it found one more fault.
+A run of the trim as the macro fires it, and a reading of the datasheet against the benches, found
+these.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +294,9 @@ A run of the trim as the macro fires it found one more fault.
      - serious
      - The tail fires one stage after the trim switches open; a threshold-referenced bias core.
      - ``trim``; ``offset`` (offset_trimmed_rounding)
+   * - R33
+     - Bias rows held with leg drains at 0.6 V; at 0 V, as wired, start-up 76.7 ns and wake 90.0 ns
+       at ss. Codes held over temperature left 5.1 mV.
+     - minor
+     - Rows listed unmet; recalibrate after temperature changes.
+     - ``bias``

@@ -53,8 +53,8 @@ figures with their sources and curves, for those who place the macro.
 | hold_mc_failures | at least 20 | 54 and 50 of 2,000 | ss and ff |
 | trim_setup (project) | at least 1 ns | 2.85 ns | ff, sample 4 |
 | calibration_cycles (project) | at most 10 | 8 | every run |
-| trim_bias_startup (project) | at most 65 ns | 63.95 ns | ss |
-| trim_bias_wake (project) | at most 90 ns, the wake count | 72.0 ns | ss |
+| trim_bias_startup (project) | at most 65 ns | 59.75 ns with the leg drains held at 0.6 V; over 65 ns with the legs as wired, **not met** | ss |
+| trim_bias_wake (project) | at most 90 ns, the wake count | 69.6 ns with the leg drains held at 0.6 V; over 90 ns with the legs as wired, **not met** | ss |
 | standby_current (project) | at most 3 uA, macro on transistors | 2.55 uA, and 4.4 uA in the logic | ff, 1.32 V, 105 C |
 | standby_wake_bits (project) | 16 bits read back after a wake | 16 | ff, 1.32 V, 105 C |
 | wake_time, bias_off_in_power_down (project) | at most 160 ns, at most 50 mV | 92.7 ns, 1.9 mV | every offset run |
@@ -70,6 +70,11 @@ Five planted faults are caught: a search that clears the wrong code bit (fsm_ben
 ties dropped from the dummy ring (latchup_ties), a write driver drawn at 13 um for 0.13 um
 (write_far_cell), and trim legs of one group wired to the other side (trim_span and
 model_residual).
+
+The two trim bias rows hold their figures with the legs' drains at 0.6 V on the bias bench. With
+every leg's drain at 0 V, as in the macro at power-up and for every leg that the codes leave off, the
+start-up at ss is 76.7 ns and the wake 90.0 ns (up to 98.1 ns over 20 mismatch samples), so neither
+row is met (signoff/pending).
 
 The bitline swing of a read is above the plan's 300 mV at two corners (design note "The read
 wordline pulse"); on the extracted array it fell at tt, ff and fs and rose at ss and sf
@@ -127,7 +132,7 @@ the datasheet's curves from the last whole sign-off in build/signoff/sram64x4.
 Word w sits in row w / 4, and bit k of it in column 4k + (w mod 4). Reads and writes may start once
 DONE is high. The first cycle after DONE draws about 0.68 pJ more from the calibration logic, once
 after each calibration or wake, as its clock tree stops (signoff/pending, read_energy_after_done).
-Calibrate again by RST_N after a change of supply.
+Calibrate again by RST_N after a change of supply or of temperature.
 
 PD taken high at a rising edge, with DONE high, powers the macro down from the next falling edge:
 the internal clock stops with the bitlines precharged, the trim bias turns off, and the trim codes,

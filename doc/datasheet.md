@@ -65,8 +65,13 @@ wordlines and the write driver are held off, so reads and writes before DONE hav
 result. Once DONE is high the clock of the code registers is gated off (only the PD sampler sees
 the clock), and the trim codes hold through power-downs until the next reset.
 
-The offset that calibration cancels moves with the supply (by up to 3 mV between 1.08 and 1.32 V),
-so the macro must be calibrated again by a new RST_N pulse after a change of supply.
+The offset that calibration cancels moves with the supply and with temperature, and codes held
+across the temperature range leave offsets above 5 mV, so the macro must be calibrated again by a new
+RST_N pulse after a change of supply or of temperature. The amplifiers' own offsets moved by up to
+3 mV between 1.08 and 1.32 V, and by up to 3 mV between -20 and 105 C. On the offset bench at tt with
+three mismatch samples, the codes found at 105 C left up to 5.1 mV at -20 C, and those found at
+-20 C up to 3.1 mV at 105 C, against at most 3.1 mV at the calibration's own temperature (hand runs
+with the codes of one run forced in the other, 2026-12-27).
 
 ## Power-down
 
@@ -86,8 +91,9 @@ For example, with PD set up before edge n and cleared before edge n + 4, edge n 
 writes, the macro is down from half a cycle after edge n, DONE rises half a cycle after edge
 n + 22, and the first access after the wake is at edge n + 23.
 
-RST_N may be pulled low in power-down, for example after a supply change (see "Calibration"). It
-ends the power-down at once and restarts the trim bias, and its release starts a new calibration.
+RST_N may be pulled low in power-down, for example after a change of supply or temperature (see
+"Calibration"). It ends the power-down at once and restarts the trim bias, and its release starts a
+new calibration.
 It must then stay low for at least 18 cycles (90 ns), the bias's start from its off state.
 
 ## Results
@@ -116,8 +122,8 @@ extracted layout (capacitance only) and the other blocks are schematics with est
 | Trim reach, the smaller side | at least 50 mV | 63.7 mV | sf | schematic |
 | Trim codes stable before SAE | at least 1 ns | 2.85 ns | ff, seed 4 | schematic |
 | Cycles from the release of RST_N to DONE | at most 10 | 8 | every run | schematic |
-| Trim bias start-up, within 1% | at most 65 ns | 63.95 ns | ss | schematic |
-| Trim bias unit current within 1% after SLEEP falls | at most 90 ns | 72.0 ns | ss | schematic |
+| Trim bias start-up, within 1%, leg drains held at 0.6 V | at most 65 ns | 59.75 ns; with the legs as wired, over 65 ns: **not met** | ss | schematic |
+| Trim bias unit current within 1% after SLEEP falls, leg drains held at 0.6 V | at most 90 ns | 69.6 ns; with the legs as wired, over 90 ns: **not met** | ss | schematic |
 | Supply current in power-down, clock running | at most 3 uA | 2.55 uA | ff, 1.32 V, 105 C | extracted array |
 | Bits read back after a power-down and wake | 16 | 16 | ff, 1.32 V, 105 C | extracted array |
 | PD taken low to DONE | at most 160 ns | 92.7 ns | every offset run | schematic |
@@ -131,10 +137,18 @@ extracted layout (capacitance only) and the other blocks are schematics with est
 | Calibration logic: setup and hold slack, slow and fast, 5% derate | at least 0 | 0.180 and 0.120 ns | | routed logic, OpenSTA |
 | Array DRC, LVS, LU.b ties, wide-metal spacing | clean | clean, matched, 0, 0 | | drawn array |
 
-The bitline swing row is the one that is not met. A wordline pulse short enough for 300 mV at ff
+The bitline swing row is not met. A wordline pulse short enough for 300 mV at ff
 and sf was lost in the decoder under mismatch, so the pulse is set where it always forms. Over the
 25 mismatch runs the largest swing reaches 538 mV (ff, seed 3), and the smallest differential at
 SAE is 85.1 mV (tt, seed 4).
+
+The two trim bias rows are not met either. The bias bench holds the legs' drains at 0.6 V, where
+every leg is in saturation. In the macro every leg is off at power-up, and off wherever the codes
+leave it after a calibration, and a disabled leg's drain sits at 0 V, where its gate holds more
+charge. With every leg drain at 0 V the same bench at ss gives a start-up of 76.7 ns and a wake of
+90.0 ns, and over 20 mismatch samples 71.7 to 81.9 ns and 84.2 to 98.1 ns (hand runs, 2026-12-27).
+No other row rests on them: the benches start the clock 45 ns after the supply step and calibrate
+about 70 ns after it, and the offset bench judges the residual after every wake.
 
 ![Read access and energy across the corners](figures/read_corners.png)
 
@@ -242,7 +256,8 @@ simulated (129 nW at 1.32 V and -40 C in the flow's power report).
 - Standby current at corners other than ff, 1.32 V, 105 C (in CI) and tt (by hand). The wake at the
   other corners is judged by the offset bench, whose residual is measured after a power-down and
   wake at every corner.
-- The largest supply move after calibration that still keeps 5 mV of offset.
+- The largest supply move and the largest temperature move after calibration that still keep 5 mV
+  of offset.
 - Latch noise beyond the .noise estimate, read disturb of half-selected cells beyond the benches'
   reads, ageing, supply droop and electromigration.
 - The periphery's layout. Only the array is drawn, and the other blocks carry estimated wire

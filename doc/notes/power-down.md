@@ -36,7 +36,8 @@ the raised output.
 
 The wake count is set by the time the unit current, not BIAS, comes within 1% of its settled value
 after SLEEP falls (bias bench, wake_unit_ns). It is 69.6 ns at ss, the slowest of the five corners
-and four crossings, and was up to 75.8 ns over 20 mismatch samples at ss; a wire of 30 fF on BIAS
+and four crossings, and was up to 75.8 ns over 20 mismatch samples at ss, all with the legs' drains
+held at 0.6 V (90.0 ns at ss with them at 0 V, signoff/pending, trim_bias_wake); a wire of 30 fF on BIAS
 added about 5 ns with an earlier bias core (design note "The shared trim bias", section "Off state and
 wake"). 18 cycles give 90 ns from SLEEP falling to DONE. DONE then rises 92.6 ns after the edge that takes PD low, in every run of
 the offset bench.

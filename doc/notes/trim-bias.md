@@ -85,7 +85,10 @@ and four crossings, 59.75 ns at ss). The benches therefore start the clock at 45
 low over its first two edges, so the first calibration decision comes about 70 ns after power-up,
 and the project row trim_bias_startup holds startup_ns to 65 ns. A user must likewise hold RST_N low
 for the first 50 ns after the supply is up. Over 20 mismatch samples at ss (`signoff sim --samples
-20`, 2026-12-27) startup_ns was 55.6 to 63.1 ns.
+20`, 2026-12-27) startup_ns was 55.6 to 63.1 ns. The bias bench holds the legs' drains at 0.6 V. At
+power-up every leg is off with its drain at 0 V, where its gate holds more charge, and with every
+drain at 0 V the same bench at ss gives 76.7 ns, and 71.7 to 81.9 ns over the 20 samples (hand runs),
+so the row is not met for the legs as wired (signoff/pending, trim_bias_startup).
 
 The core's gate and mirror nodes were first drawn with 4u/4u and 16u/2u devices, and their
 capacitance kept the core creeping for 100 ns after the kick had cleared. The output PMOS gates hang
@@ -156,7 +159,10 @@ within about 10 ns and BIAS then charges from 0 V.
 
 The output sets the wake. The logic waits 18 cycles (90 ns) from SLEEP falling to DONE. That covers
 the slowest corner without mismatch (69.6 ns at ss) by 20 ns and the slowest of the 20 mismatch
-samples at ss (75.8 ns) by 14 ns, 7.8 sigma above their mean. The top cell has no wire load on
+samples at ss (75.8 ns) by 14 ns, 7.8 sigma above their mean, with the legs' drains at 0.6 V. The
+legs that the codes leave off have their drains at 0 V, and with every drain there the wake at ss is
+90.0 ns, and 84.2 to 98.1 ns over the 20 samples (hand runs), so the count has no margin for them
+(signoff/pending, trim_bias_wake). The top cell has no wire load on
 TRIM_BIAS; with the earlier core, 15 and 30 fF of wire at ss (hand runs) lengthened the wake by 2.7
 and 5.4 ns.
 
