@@ -116,8 +116,10 @@ xcblb15 blb15 0 cparasitic c={cbitline}
 
 * A tolerance of 2e-4 keeps the searched offsets within 0.5 mV of a run at 1e-4, and KLU is faster on
 * this deck. The default tolerance moved them by up to 5 mV. vntol and abstol stay at their defaults:
-* looser ones once stepped over a clock edge and fired SAE 0.46 ns early.
-.options reltol=2e-4 klu
+* looser ones once stepped over a clock edge and fired SAE 0.46 ns early. A run at tt stopped on a time
+* step too small at the second clock edge; 1 TOhm from every node to ground ran it with the offsets of
+* a run at 1e-4.
+.options reltol=2e-4 klu rshunt=1e12
 
 * Supply of the trimmed search. A crossing run sets it apart from vdd, and the deck then moves the
 * supply after calibration and waits eight cycles for the trim bias before it searches again.
@@ -186,8 +188,8 @@ let supply = v(vdd)[length(v(vdd)) - 1]
 * the read common mode, VDD less half the design differential
 let common = supply - 0.05
 
-* untrimmed, 6 steps over +-32 mV
-let range = 0.032
+* untrimmed, 6 steps over +-64 mV
+let range = 0.064
 let lo = vector(4) * 0 - range
 let hi = vector(4) * 0 + range
 let q = vector(4) * 0
@@ -315,7 +317,7 @@ let trimmed_each = 1000 * trimmed
 if untrimmed_inside
   echo "untrimmed_mv = $&untrimmed_mv"
 else
-  echo "untrimmed search: an offset lies outside +-32 mV"
+  echo "untrimmed search: an offset lies outside +-64 mV"
 end
 if trimmed_inside
   echo "trimmed_mv = $&trimmed_mv"

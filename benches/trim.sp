@@ -1,6 +1,4 @@
 sram64x4 trim: reach and steps of the sense amplifier trim, fired by the control block at 200 MHz
-* Four amplifiers behind their column muxes, each at its own code, searched in parallel over read
-* cycles of sram_ctrl. Without mismatch the four are alike, so a pass measures four codes.
 .param cbitline=30f
 * passes of four codes: 1 gives the reach and the first step, 4 also every step and the decision points
 .param trim_passes=1
@@ -95,8 +93,9 @@ xal5 al5 0 cparasitic c=4f
 .control
 save v(vdd) v(q0) v(q1) v(q2) v(q3)
 
-* the codes of each pass, one for each amplifier; positive enables the legs that favour Q = 0, and
-* half = 1 (-1) adds the half leg on that side (the other side), as the search has it at its decisions
+* the codes of each pass, one for each amplifier, since without mismatch the four are alike
+* Positive enables the legs that favour Q = 0, and half = 1 (-1) adds the half leg on that side (the
+* other side), as the search has it at its decisions.
 compose codes values (-15) 0 15 1 0 1 (-1) (-1) 2 (-2) 4 (-4) 7 (-7) 8 (-8)
 compose halves values 0 0 0 0 1 (-1) (-1) 0 0 0 0 0 0 0 0 0
 * the whole codes in ascending order, as indices of the two vectors above

@@ -31,7 +31,7 @@ xwsenseb sense_b VSS cparasitic c=1.5f
 * legs on sense, favour Q = 0
 xpjz sense sae_b sink_zero VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ passes the high start of the node, where the decision is made
 xprz sink_zero out_d VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds the shared node near VDD, its drop is linear in the code
-xcsz VSS sink_zero VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slows the shared node in the gap between the two switches
+xcsz VSS sink_zero VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 5 fF on the shared node, which xpjz joins to the latch node a stage before the tail fires
 xnkz sink_zero VDD legs_zero VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, keeps the leg drains still while the latch node swings
 xlz0 drain_zero0 BIAS VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ unit leg, moderate inversion, long for matching
 xlz1 drain_zero1 BIAS VSS VSS sg13_lv_nmos w=0.3u l=2u ng=2 as=0.102p ad=0.058p ps=1.96u pd=1.06u $ 2 units, one device of their total area, so its mismatch is that of 2 separate units
@@ -67,9 +67,10 @@ xlzb legs_zero BIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.9
 xlob legs_one BIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ mirror of xlzb
 
 * output set and reset, open only while SAE is high
-* They open two stages after SAE. A gate that switched during the common-mode dip would kick the latch
-* nodes before they split. The keepers hold the node between each pair of pull-ups at VDD: left floating,
-* it was charged by the last result, and that memory decided near-balanced inputs.
+* They open on out_b, one stage after out_d fires the tail. A gate that switched during the
+* common-mode dip would kick the latch nodes before they split. The keepers hold the node between each
+* pair of pull-ups at VDD: left floating, it was charged by the last result, and that memory decided
+* near-balanced inputs.
 xnsi sae_b SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fast, it opens the trim switches with SAE
 xpsi sae_b SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fast, it opens the trim switches with SAE
 xndl out_d sae_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fires the tail, about 9 fF
