@@ -300,3 +300,9 @@ these.
      - minor
      - Rows listed unmet; recalibrate after temperature changes.
      - ``bias``
+   * - R34
+     - Legs enabled on four amplifiers at once kicked the shared bias 24 mV at fs; large-code
+       trials cleared bits (6.4 mV left).
+     - serious
+     - A dummy on BIAS per weight, pulled low by a NOR of its enables.
+     - ``offset`` (offset_trimmed_large_codes)

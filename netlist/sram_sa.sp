@@ -66,6 +66,44 @@ xsoh legs_one EN_ONE_HALF drain_one_half VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0
 xlzb legs_zero BIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about a quarter of a unit, one device so that no internal node slows the time step
 xlob legs_one BIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ mirror of xlzb
 
+* leg charge compensation
+* A leg's gate holds more charge with its drain at 0 V, where a disabled leg sits, than in saturation,
+* so enabling a leg gives charge back to the shared BIAS. When the four amplifiers took 8 units each at
+* the search's first magnitude trial, BIAS rose 24 mV at fs, and the bias block, whose output settles
+* with a time constant of about 6 ns, had not restored it by the SAE of that trial. Each weight has a
+* dummy device on BIAS whose source and drain a NOR of the weight's two enables pulls low as the leg is
+* enabled on either side, so that the dummy forms its channel as the leg leaves triode, and the charge
+* on BIAS is the same at every code. The dummies are sized from runs of a leg against its dummy at the
+* five corners, -20 and 105 C and both supply ends, where they matched the leg's charge within 15%.
+* The NORs switch only when a code changes. Their NMOS are of minimum length and their PMOS 0.5 um
+* long, which leak least on this kit: at ff, 1.32 V and 105 C an off NMOS 0.15 um wide leaks 1.1 nA
+* at 0.13 um and 10.5 nA at 0.5 um, an off PMOS 0.3 um wide 3.0 nA at 0.13 um and 0.3 nA at 0.5 um.
+xcp0a comp_p0 EN_ZERO0 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ NOR of the unit weight's enables
+xcp0b comp0 EN_ONE0 comp_p0 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ as xcp0a
+xcn0a comp0 EN_ZERO0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xcp0a
+xcn0b comp0 EN_ONE0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xcp0a
+xcd0 comp0 BIAS comp0 VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ dummy of the unit leg, 0.96 to 1.14 of its charge
+xcp1a comp_p1 EN_ZERO1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ NOR of the 2-unit weight's enables
+xcp1b comp1 EN_ONE1 comp_p1 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ as xcp1a
+xcn1a comp1 EN_ZERO1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xcp1a
+xcn1b comp1 EN_ONE1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xcp1a
+xcd1 comp1 BIAS comp1 VSS sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ dummy of the 2-unit leg, 0.96 to 1.04 of its charge
+xcp2a comp_p2 EN_ZERO2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ NOR of the 4-unit weight's enables
+xcp2b comp2 EN_ONE2 comp_p2 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ as xcp2a
+xcn2a comp2 EN_ZERO2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xcp2a
+xcn2b comp2 EN_ONE2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xcp2a
+xcd2 comp2 BIAS comp2 VSS sg13_lv_nmos w=0.22u l=2u as=0.075p ad=0.075p ps=1.12u pd=1.12u $ dummy of the 4-unit leg, 0.97 to 1.11 of its charge
+xcp3a comp_p3 EN_ZERO3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ NOR of the 8-unit weight's enables
+xcp3b comp3 EN_ONE3 comp_p3 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ as xcp3a
+xcn3a comp3 EN_ZERO3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xcp3a
+xcn3b comp3 EN_ONE3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xcp3a
+xcd3 comp3 BIAS comp3 VSS sg13_lv_nmos w=0.46u l=2u as=0.156p ad=0.156p ps=1.6u pd=1.6u $ dummy of the 8-unit leg, 0.90 to 1.13 of its charge
+xcph_a comp_ph EN_ZERO_HALF VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.051p ps=1.28u pd=0.64u $ NOR of the half legs' enables, so low while CAL is high
+xcph_b comp_half EN_ONE_HALF comp_ph VDD sg13_lv_pmos w=0.3u l=0.5u as=0.051p ad=0.102p ps=0.64u pd=1.28u $ as xcph_a
+xcnh_a comp_half EN_ZERO_HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xcph_a
+xcnh_b comp_half EN_ONE_HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xcph_a
+xcdh comp_half BIAS comp_half VSS sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ dummy of the half leg, 0.95 to 1.04 of its charge
+
 * output set and reset, open only while SAE is high
 * They open on out_b, one stage after out_d fires the tail. A gate that switched during the
 * common-mode dip would kick the latch nodes before they split. The keepers hold the node between each

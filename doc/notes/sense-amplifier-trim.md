@@ -142,8 +142,12 @@ whose step there was about 8.6 mV, and left -5.125 mV (1.5 and 1.8 mV of shift l
 an offset between them ended further from zero than it began. Without mismatch the first step at ss
 was 7.45 mV on the offset bench, the rounding point 3.0 to 3.4 mV, and no shift took an amplifier
 above 5 mV. That case stays
-as the row offset_trimmed_rounding. The mismatch draws follow the netlist, so in the present design
-sample 2's amplifier 1 is another amplifier, and the row judges the same shift on it.
+as the row offset_trimmed_rounding. The mismatch draws follow the netlist, so each change of the
+amplifier's devices gives sample 2's amplifier 1 another offset, and the row's shift is set again. With
+the charge dummies of section "Leg switching and the shared bias", hand runs of sample 2's ss deck
+with 1.8, 2.2, 2.6, 3.0, 3.6, 4.2 and 4.8 mV taken from that threshold kept code 0 up to 2.6 mV of
+shift (2.625 mV left) and took code 1 from 3.0 mV (-1.625 mV left), so the row takes 3.0 mV. With
+even steps the case now leaves less than half a step.
 
 ### Cause
 
@@ -205,3 +209,68 @@ against 14.5 mV over samples 1 to 3 of the earlier amplifier (the draws follow t
 are other amplifiers), and the 24 offsets at ss and fs had a root mean square of 13.2 mV. Which
 devices add the difference was not traced. The reach at the five corners, at least 59.3 mV, covers
 about four and a half times that.
+
+## Leg switching and the shared bias
+
+The search decides each trial at the first SAE after its leg enables change, and the four
+amplifiers change theirs together. A leg's gate holds more charge with its drain at 0 V, where a
+disabled leg sits, than in saturation, so enabling a leg gives charge back to the shared BIAS. In a
+charge run of one 8-unit leg at fs, 105 C, with its gate held at 0.39 V, moving its drain from 0 to
+0.6 V gave back 2.71 fC, and from 0.6 to 1.32 V a further 0.46 fC. Four such legs make about 11 fC
+on the 0.45 pF of leg gates, and BIAS jumped 24 mV at the 8-unit trial in an offset run at fs
+(sample 1). The bias block restores it with a time constant of about 6 ns, so the trial's legs
+carried more than their settled current at its SAE, and the search cleared bits that it should have
+kept. The error grows with the code, so it showed only where an amplifier needed 8 or more units.
+
+The offset bench showed it once threshold shifts placed the four amplifiers 55 to 59 mV from
+balance (row offset_trimmed_large_codes; shifts of 34.0, 36.2, 36.5 and 36.8 mV, without mismatch).
+The search's samples 1 to 20 of the sign-off had not: their amplifiers lay within 33 mV of balance.
+BIAS at each decision's SAE, against its value in the reads after the wake (`signoff sim`,
+2026-12-27):
+
+| Corner | Sign | 8-unit trial | 4-unit trial | 2-unit trial | 1-unit trial | After the wake | Largest residual |
+|---|---|---|---|---|---|---|---|
+| fs, before | 377.4 mV | 390.1 | 390.8 | 386.5 | 382.2 | 376.3 | 6.375 mV (code 11) |
+| fs, compensated | 374.0 | 375.5 | 375.5 | 375.6 | 376.4 | 376.3 | 2.875 mV |
+| ss, before | 438.1 | 451.2 | 454.2 | 448.0 | 448.2 | 444.7 | 6.125 mV (code 11) |
+| ss, compensated | 434.7 | 437.0 | 438.8 | 440.7 | 442.2 | 444.6 | 3.625 mV (code 13) |
+
+### Fix
+
+Each binary weight now has a dummy device on BIAS whose source and drain a NOR of the weight's two
+enables pulls low as the leg is enabled on either side. The dummy forms its channel as the leg
+leaves triode, so the charge on BIAS is the same at every code, and no current flows in it. The half
+legs share one NOR, which is low while CAL is high. Charge runs of each leg against its dummy (steps
+of the drain from 0 V to VDD less 0.6 V, and of the dummy's terminals from VDD to 0 V, at the five
+corners, -20, 27 and 105 C, both supply ends and unit currents of 0.5 to 0.9 uA) set the sizes: the
+dummy gives back 0.96 to 1.14 of its leg's charge for the unit, 0.96 to 1.04 for 2 units, 0.97 to
+1.11 for 4, 0.90 to 1.13 for 8 and 0.95 to 1.04 for the half leg. The NORs switch only when a code
+changes, so a read draws nothing more. Their first build, with every device 0.5 um long, raised the
+standby current at ff, 1.32 V and 105 C from 2.52 to 2.94 uA (standby bench, `signoff sim`, against
+the sign-off run of 5a752b7): on this kit an off NMOS 0.15 um wide leaks 10.5 nA at 0.5 um and 1.1
+nA at 0.13 um, while an off PMOS 0.3 um wide leaks 0.3 nA at 0.5 um and 3.0 nA at 0.13 um. The NMOS
+are now of minimum length and the PMOS 0.5 um, and the standby current is 2.56 uA. The read bench at
+tt gives 1.3529 pJ and an access of 1.102 ns, as before.
+
+What was weighed and not built:
+
+| Option | Why not |
+|---|---|
+| Steer a disabled leg's current to VDD while CAL is high, so that its drain never sits at 0 V | every disabled leg's drain falls to 0 V at DONE, and the charge of up to 30 units an amplifier lands on BIAS at once (estimated 90 mV at fs), just before the first read |
+| Give each trial more cycles | with a 6 ns time constant the 8-unit trial needs about three more cycles to come within 1.3 mV, and calibration may take 10 cycles, of which 8 are used |
+| A faster bias output | a 1 ns time constant on 0.45 pF needs about 40 uA more in weak inversion; the trimmed read with the logic has 0.039 pJ, about 6 uA, left under its goal |
+| Redundant weights in the search | corrects a wrong trial later, but still decides it on an unsettled bias |
+
+### What is left
+
+At ss, 1.08 V and 105 C BIAS is still rising from the supply step while the search runs: 10 mV
+under its value after the wake at the sign decision and 2.4 mV at the 1-unit trial. The search then
+keeps too many units at large codes, and the row's ss figure of 3.625 mV is code 13 where 12 would
+leave about -1.2 mV. The benches release RST_N 48 ns after the supply step, as the datasheet's 50 ns
+allows; the bias start-up is listed as not met for the legs as wired (signoff/pending,
+trim_bias_startup).
+
+In a hand run of the offset deck at ss without mismatch, with shifts of 33 to 39 mV and before the
+fix, starting the trimmed search one cycle later moved one amplifier's residual from 0.125 to -1.375
+mV: the first read after the wake decides up to about 1.5 mV apart from the reads after it. This was
+not traced (signoff/pending, first_read_after_wake).
