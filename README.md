@@ -44,8 +44,9 @@ figures with their sources and curves, for those who place the macro.
 | write_far_cell (project) | 4 far cells written | 4 at every corner | all five corners |
 | bl_swing (project) | at most 300 mV | 270 to 320 mV, missed at ff and sf | ff |
 | wordline_off_at_sense (project) | at most 120 mV | 8.9 mV | sf |
-| offset_trimmed | at most 5 mV, 20 seeds a corner, after a power-down and wake | 4.875 mV over 100 runs | ss, sample 10 |
-| offset_untrimmed | reported | 4.5 to 19.5 mV | 100 runs |
+| offset_trimmed | at most 5 mV, 20 seeds a corner, after a power-down and wake | 4.625 mV over 100 runs (run of f35045d) | ff, sample 19 |
+| offset_untrimmed | reported | 5 to 37 mV, the largest of four (run of f35045d) | 100 runs |
+| offset_trimmed_large_codes (project) | at most 5 mV, the four amplifiers placed 55 to 59 mV from balance, no mismatch | 3.625 mV (run of f35045d) | ss |
 | trim_span | at least 50 mV | 63.7 mV (51.5 mV at ss, 1.08 V, -20 C, outside CI) | sf |
 | hold_leakage | at most 1 uA | 0.632 uA | ff, 105 C |
 | hold_fail | at most 1e-9 at Y = 80 mV | 1.0e-105 (beta 21.8 a side) | ff, 1.08 V, 105 C |
@@ -65,6 +66,16 @@ figures with their sources and curves, for those who place the macro.
 | latchup_ties, wide_metal_space (project) | 0 | 0 and 0 | the drawn array |
 | sram_array: DRC, LVS | no error, a match | clean, matched | the drawn array |
 | array_hold_leakage, array_cells_held (project) | at most 1 uA, 256 | 0.632 uA, 256 | ff, 105 C |
+
+The three offset rows come from `.ci/run` on a clean clone of f35045d (2026-12-27), after each
+weight of the amplifiers' trim legs was given a dummy device on the shared bias (design note "Sense
+amplifier trim", section "Leg switching and the shared bias"); in that run every offset row held,
+though the sign-off refused bias_off_in_power_down's 1.56 mV as perhaps not in mV, which the offset
+bench now names as printed; and the checkerboard row stopped at its time-out of 30 minutes at every
+corner, on a machine where the tt checkerboard of the amplifier before that change took 39
+CPU-minutes against about 18 in earlier runs. With the time-out at 60 minutes, `signoff sim` of the
+checkerboard at the five corners read all 256 bits at each (40 to 43 minutes a corner, 2026-12-27).
+Without the dummies the offset case at large codes left 6.375 mV at fs and 6.125 mV at ss.
 
 Five planted faults are caught: a search that clears the wrong code bit (fsm_bench), substrate
 ties dropped from the dummy ring (latchup_ties), a write driver drawn at 13 um for 0.13 um

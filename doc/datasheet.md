@@ -99,11 +99,13 @@ It must then stay low for at least 18 cycles (90 ns), the bias's start from its 
 ## Results
 
 The figures come from `signoff run` on signoff/sram64x4.toml and signoff/sram_array.toml, run by
-`.ci/run` on a clean clone of commit 65c6795 (2026-12-26, 8 cores). Each is the worst over the
-row's corners and mismatch samples. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C, slow
-wires), ff (1.32 V, -20 C, fast wires), sf (1.08 V, -20 C) and fs (1.32 V, 105 C). In the Source
-column, "extracted array" means a whole-macro or read-path bench in which the array is its
-extracted layout (capacitance only) and the other blocks are schematics with estimated wire loads.
+`.ci/run` on a clean clone of commit 65c6795 (2026-12-26, 8 cores), except the three rows of
+amplifier offset, which come from the same on f35045d (2026-12-27), after the trim legs' charge
+dummies were added. Each is the worst over the row's corners and mismatch samples. The corners are
+tt (1.2 V, 27 C), ss (1.08 V, 105 C, slow wires), ff (1.32 V, -20 C, fast wires), sf (1.08 V, -20 C)
+and fs (1.32 V, 105 C). In the Source column, "extracted array" means a whole-macro or read-path
+bench in which the array is its extracted layout (capacitance only) and the other blocks are
+schematics with estimated wire loads.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -117,8 +119,9 @@ extracted layout (capacitance only) and the other blocks are schematics with est
 | Far cells written in one cycle | 4 | 4 | every corner | extracted array |
 | Largest bitline swing of a read | at most 300 mV | 270 to 320 mV, **missed at ff and sf** | ff | extracted array |
 | Far wordline at sense enable | at most 120 mV | 8.9 mV | sf | extracted array |
-| Amplifier offset after calibration and a power-down and wake, 20 seeds a corner | at most 5 mV | 4.875 mV | ss, seed 10 | schematic |
-| Amplifier offset before calibration | reported | 4.5 to 19.5 mV | 100 runs | schematic |
+| Amplifier offset after calibration and a power-down and wake, 20 seeds a corner | at most 5 mV | 4.625 mV (run of f35045d) | ff, seed 19 | schematic |
+| Amplifier offset before calibration, the largest of four | reported | 5 to 37 mV (run of f35045d) | 100 runs | schematic |
+| Amplifier offset after calibration, the four amplifiers placed 55 to 59 mV from balance, no mismatch | at most 5 mV | 3.625 mV (run of f35045d) | ss | schematic |
 | Trim reach, the smaller side | at least 50 mV | 63.7 mV | sf | schematic |
 | Trim codes stable before SAE | at least 1 ns | 2.85 ns | ff, seed 4 | schematic |
 | Cycles from the release of RST_N to DONE | at most 10 | 8 | every run | schematic |
@@ -146,9 +149,12 @@ The two trim bias rows are not met either. The bias bench holds the legs' drains
 every leg is in saturation. In the macro every leg is off at power-up, and off wherever the codes
 leave it after a calibration, and a disabled leg's drain sits at 0 V, where its gate holds more
 charge. With every leg drain at 0 V the same bench at ss gives a start-up of 76.7 ns and a wake of
-90.0 ns, and over 20 mismatch samples 71.7 to 81.9 ns and 84.2 to 98.1 ns (hand runs, 2026-12-27).
-No other row rests on them: the benches start the clock 45 ns after the supply step and calibrate
-about 70 ns after it, and the offset bench judges the residual after every wake.
+90.0 ns, and over 20 mismatch samples 71.7 to 81.9 ns and 84.2 to 98.1 ns (hand runs, 2026-12-27,
+before the amplifiers' charge dummies, which add 1.2 ns to the start-up and 2.5 ns to the wake on
+the bias bench at ss). The benches start the clock 45 ns after the supply step and calibrate about
+70 ns after it, and the offset bench judges the residual after every wake. At ss the bias is then
+still rising: during the search it lies 10 to 2.4 mV under its value after the wake, which keeps one
+unit too many for an amplifier at a large code (section "Offset calibration").
 
 ![Read access and energy across the corners](figures/read_corners.png)
 
@@ -159,11 +165,17 @@ supply is 1.32 V there.
 
 ![Amplifier offsets before and after calibration](figures/offsets.png)
 
-Each point is the largest offset of the four amplifiers in one mismatch seed, searched on the
-offset bench at the read common mode (VDD less 50 mV), after a power-down and wake. The trim step
-(LSB, trim bench) is 4.3 mV at sf and 6.5 mV at fs on average, and the search rounds to the nearer
-code, so the residual stays near half a step. The steps are uneven, up to 2.65 LSB from the mean at
-ss (signoff/pending, trim_step_linearity), which sets the largest residuals.
+Each point is the largest offset of the four amplifiers in one mismatch seed, searched on the offset
+bench at the read common mode (VDD less 50 mV), after a power-down and wake. The trim step (LSB) is
+3.96 to 4.58 mV on average at the five corners and both ends of the supply, and every step lies
+within 0.13 LSB of the mean (trim bench with all four passes, `make trim-table`, 2026-12-27). The
+search rounds to the nearer code: it decides the sign at 0.51 to 0.63 of the first step and the last
+bit at 0.38 to 0.48, so the residual stays near half a step. Each weight's legs switch a dummy
+device on the shared bias with them, so that enabling legs on the four amplifiers at once no longer
+moves the bias on which the search's trials are decided. With the four amplifiers placed 55 to 59 mV
+from balance by threshold shifts, without mismatch (row offset_trimmed_large_codes), the residual is
+at most 3.625 mV (ss) against 6.375 mV (fs) without the dummies; at ss the bias, still rising from
+power-up, keeps one unit too many there.
 
 ## Read model
 

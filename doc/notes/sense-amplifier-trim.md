@@ -261,6 +261,16 @@ What was weighed and not built:
 | A faster bias output | a 1 ns time constant on 0.45 pF needs about 40 uA more in weak inversion; the trimmed read with the logic has 0.039 pJ, about 6 uA, left under its goal |
 | Redundant weights in the search | corrects a wrong trial later, but still decides it on an unsettled bias |
 
+### Figures
+
+`.ci/run` on a clean clone of f35045d (2026-12-27), offset bench, 20 seeds a corner, each after a
+power-down and wake: offset after calibration at most 2.875 mV at tt, 3.125 at ss, 4.625 at ff
+(seed 19), 3.875 at sf and 2.875 at fs. In that ff seed BIAS at the trials' SAE lay within 0.8 mV
+of its value in the reads; its amplifier 0, 15 mV from balance, took code 3 where code 4 would
+have left about -1 mV. Before calibration the largest of the four was 5 to 37 mV, and the root mean
+square of all four was 10.9 (ss) to 13.6 mV (ff). offset_trimmed_large_codes gave 3.625 mV at ss
+and 2.875 mV at fs, and offset_trimmed_rounding 3.125 mV (amplifier 1 of sample 2 -1.625 mV).
+
 ### What is left
 
 At ss, 1.08 V and 105 C BIAS is still rising from the supply step while the search runs: 10 mV
