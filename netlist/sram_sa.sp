@@ -68,9 +68,9 @@ xlob legs_one BIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98
 
 * leg charge compensation
 * A leg's gate holds more charge with its drain at 0 V, where a disabled leg sits, than in saturation,
-* so enabling a leg gives charge back to the shared BIAS. When the four amplifiers took 8 units each at
-* the search's first magnitude trial, BIAS rose 24 mV at fs, and the bias block, whose output settles
-* with a time constant of about 6 ns, had not restored it by the SAE of that trial. Each weight has a
+* so enabling a leg gives charge back to the shared BIAS. Uncompensated, 8 units enabled on all four
+* amplifiers at once raise BIAS by about 24 mV at fs, and the bias block restores it with a time
+* constant of about 6 ns, longer than the half cycle before the trial's SAE. Each weight has a
 * dummy device on BIAS whose source and drain a NOR of the weight's two enables pulls low as the leg is
 * enabled on either side, so that the dummy forms its channel as the leg leaves triode, and the charge
 * on BIAS is the same at every code. The dummies are sized from runs of a leg against its dummy at the
