@@ -222,11 +222,11 @@ on the 0.45 pF of leg gates, and BIAS jumped 24 mV at the 8-unit trial in an off
 carried more than their settled current at its SAE, and the search cleared bits that it should have
 kept. The error grows with the code, so it showed only where an amplifier needed 8 or more units.
 
-The offset bench showed it once threshold shifts placed the four amplifiers 55 to 59 mV from
-balance (row offset_trimmed_large_codes; shifts of 34.0, 36.2, 36.5 and 36.8 mV, without mismatch).
-The search's samples 1 to 20 of the sign-off had not: their amplifiers lay within 33 mV of balance.
-BIAS at each decision's SAE, against its value in the reads after the wake (`signoff sim`,
-2026-12-27):
+The offset bench showed it once threshold shifts placed the four amplifiers 55 to 59 mV from balance
+(row offset_trimmed_large_codes; shifts of 34.0, 36.2, 36.5 and 36.8 mV, without mismatch). The
+offset row's 20 samples at fs had not (`signoff sim` before the fix): their amplifiers lay within 33
+mV of balance, and the largest residual was 4.125 mV. BIAS at each decision's SAE, against its value
+in the reads after the wake (`signoff sim`, 2026-12-27):
 
 | Corner | Sign | 8-unit trial | 4-unit trial | 2-unit trial | 1-unit trial | After the wake | Largest residual |
 |---|---|---|---|---|---|---|---|
@@ -273,12 +273,12 @@ and 2.875 mV at fs, and offset_trimmed_rounding 3.125 mV (amplifier 1 of sample 
 
 ### What is left
 
-At ss, 1.08 V and 105 C BIAS is still rising from the supply step while the search runs: 10 mV
-under its value after the wake at the sign decision and 2.4 mV at the 1-unit trial. The search then
-keeps too many units at large codes, and the row's ss figure of 3.625 mV is code 13 where 12 would
-leave about -1.2 mV. The benches release RST_N 48 ns after the supply step, as the datasheet's 50 ns
-allows; the bias start-up is listed as not met for the legs as wired (signoff/pending,
-trim_bias_startup).
+At ss, 1.08 V and 105 C BIAS is still rising from the supply step while the search runs: 10 mV under
+its value after the wake at the sign decision and 2.4 mV at the 1-unit trial. The search then keeps
+too many units at large codes, and the row's ss figure of 3.625 mV is code 13 where 12 would leave
+about -1.2 mV. The offset bench releases RST_N 48 ns after the supply step, near the datasheet's
+minimum of 50 ns of RST_N low; the bias start-up is listed as not met for the legs as wired
+(signoff/pending, trim_bias_startup).
 
 In a hand run of the offset deck at ss without mismatch, with shifts of 33 to 39 mV and before the
 fix, starting the trimmed search one cycle later moved one amplifier's residual from 0.125 to -1.375
