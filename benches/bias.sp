@@ -15,7 +15,7 @@ xhalf legs bias 0 0 sg13_lv_nmos w=0.15u l=4u m=8 as=0.051p ad=0.029p ps=0.98u p
 xbalance legs bias 0 0 sg13_lv_nmos w=0.15u l=8u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * charge dummies of the four amplifiers, off as after reset, where every code is 0 and the NORs hold
-* their sources and drains at VDD
+* their sources and drains at VDD; xdummy2 holds the 2-unit and the half-leg dummies, which are the same size
 xdummy1 vdd bias vdd 0 sg13_lv_nmos w=0.15u l=0.5u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdummy2 vdd bias vdd 0 sg13_lv_nmos w=0.15u l=1.25u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdummy4 vdd bias vdd 0 sg13_lv_nmos w=0.22u l=2u m=4 as=0.075p ad=0.075p ps=1.12u pd=1.12u
