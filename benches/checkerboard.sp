@@ -4,9 +4,10 @@ sram64x4 checkerboard: calibration from reset, then all 64 words written and rea
 astimulus [rst_n_d pd_d we_d a5_d a4_d a3_d a2_d a1_d a0_d d3_d d2_d d1_d d0_d] stimulus
 .model stimulus d_source(input_file="$ROOT/build/vectors/checkerboard.vec")
 
-* At the default tolerance the run at ss stopped on a time step too small as the first read after
-* calibration fired its amplifiers; 5e-4 ran it, as it did for the read deck.
-.options klu reltol=5e-4
+* The deck counts bits, so it runs at the default tolerance. There the run at ss once stopped on a time
+* step too small as the first read after calibration fired its amplifiers; 1 TOhm from every node to
+* ground ran all five corners, 256 bits each, in about 18% less time than reltol=5e-4.
+.options klu rshunt=1e12
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(done)

@@ -232,17 +232,24 @@ def calibration_cycles(waves, vdd):
     return int(np.sum((edges > releases[-1]) & (edges <= done[0])))
 
 
-def power_down(waves, vdd, sleep="v(sleep)", bias="v(trim_bias)", settle_ns=1.0):
-    """The trim bias at the end of the first power-down after the clock starts (its largest level over the last nanosecond before
-    SLEEP falls, in mV), and the wake from the rising edge that took PD low, the last one before SLEEP falls,
-    to the rise of DONE (ns, nan if DONE never rises again)."""
+def sleep_rises(waves, vdd, sleep="v(sleep)"):
+    """The rises of SLEEP after the first rising clock edge: the power-downs of a run."""
     time, level = wave(waves, "time"), wave(waves, sleep)
     edges = crossings(time, wave(waves, "v(clk)"), vdd / 2)
     if not len(edges):
         raise MeasureError("the clock never rises")
     # the logic's outputs settle in the first picoseconds of a run, before the clock starts
     rises = crossings(time, level, vdd / 2)
-    rises = rises[rises > edges[0]]
+    return rises[rises > edges[0]]
+
+
+def power_down(waves, vdd, sleep="v(sleep)", bias="v(trim_bias)", settle_ns=1.0):
+    """The trim bias at the end of the first power-down after the clock starts (its largest level over the last nanosecond before
+    SLEEP falls, in mV), and the wake from the rising edge that took PD low, the last one before SLEEP falls,
+    to the rise of DONE (ns, nan if DONE never rises again)."""
+    time, level = wave(waves, "time"), wave(waves, sleep)
+    edges = crossings(time, wave(waves, "v(clk)"), vdd / 2)
+    rises = sleep_rises(waves, vdd, sleep)
     if not len(rises):
         raise MeasureError("SLEEP never rises")
     falls = [moment for moment in crossings(time, level, vdd / 2, rising=False) if moment > rises[0]]
@@ -307,6 +314,11 @@ def main(argv=None):
         if options.bench == "offset":
             print(f"trim_setup_ns = {trim_setup_ns(waves, options.vdd):.4f}")
             print(f"calibration_cycles = {calibration_cycles(waves, options.vdd)}")
+            # the deck powers down only where a case asks for it; a case that needs these figures
+            # and gets none fails in the sign-off
+            if not len(sleep_rises(waves, options.vdd)):
+                print("# no power-down in this run, so no sleep_bias_mv or wake_ns")
+                return
             asleep, wake = power_down(waves, options.vdd)
             print(f"sleep_bias_mv = {asleep:.2f}")
             print(f"wake_ns = {wake:.2f}")

@@ -136,15 +136,23 @@ xcblb15 blb15 0 cparasitic c={cbitline}
 .csparam shift2={input_shift2}
 .csparam shift3={input_shift3}
 
+* 1 takes the macro through a power-down and wake between calibration and the trimmed search; 0 starts
+* the trimmed search at the first rising edge after DONE.
+.param power_down=0
+.csparam wake={power_down}
+
 * Each search step sets the differential 2 ns before a rising edge, and reads Q 3 ns after it. The
 * clock starts at 35 ns, and cycles 1 to 6 search the untrimmed offset. RST_N is released at 48 ns,
 * so the synchroniser runs during cycles 4 to 6 and CAL rises at 62.5 ns, after the last untrimmed
-* decision. Calibration takes cycles 7 to 11 and raises DONE at 87.5 ns. PD is then taken at the
-* edges at 90 and 95 ns, so the trim bias is off from 92.5 to 102.5 ns, and DONE rises again a wake
-* count later. The trimmed search runs in the six cycles after that, so the residual it finds is the
-* one a read sees after a power-down and wake.
-* A clock cycle costs about 130 time points and an idle nanosecond about one. The control block's
-* clock is halted from the power-down until DONE, so the wake costs little more than its length.
+* decision. Calibration takes cycles 7 to 11 and raises DONE at 87.5 ns. Without a power-down the
+* trimmed search runs in the six cycles from 90 ns, so the residual it finds is the one that the first
+* reads after DONE see. With one, PD is taken at the edges at 90 and 95 ns, so the trim bias is off
+* from 92.5 to 102.5 ns, and DONE rises again a wake count later; the trimmed search runs in the six
+* cycles after that, so its residual is the one a read sees after a power-down and wake.
+* A clock cycle costs about 140 time points. A cycle of the wake, with the control block's clock
+* halted, still costs about 40, most of them in the steps that restart after each edge of the clock
+* source, so the power-down and wake add about 40% to a run's time points and a quarter to its time
+* (136 against 109 CPU-seconds at tt, seed 1, with the tolerance eased in the wake).
 .control
 save v(vdd) v(clk) v(rst_n) v(done) v(sae) v(q0) v(q1) v(q2) v(q3) v(sleep) v(trim_bias)
 + v(en_zero0_0) v(en_zero0_1) v(en_zero0_2) v(en_zero0_3) v(en_zero0_half) v(en_one0_0) v(en_one0_1) v(en_one0_2) v(en_one0_3) v(en_one0_half)
@@ -155,7 +163,10 @@ let crossing = abs(read_supply - calibration_supply) gt 1e-3
 let settle = 40e-9 * crossing
 * the logic's wake count, in cycles from the falling edge at which SLEEP falls
 let wake_cycles = 18
-let search_edge = 102.5e-9 + 5e-9 * wake_cycles + 2.5e-9 + settle
+let search_edge = 90e-9 + settle
+if wake
+  let search_edge = 102.5e-9 + 5e-9 * wake_cycles + 2.5e-9 + settle
+end
 let stop_time = search_edge + 30e-9
 
 * added input offsets
@@ -242,17 +253,19 @@ resume
 * power-down over the edges at 90 and 95 ns, then the wake
 * Nothing is searched here, so the tolerance is eased until the wake ends, which saved a tenth of
 * the deck's time and left every searched offset as it was (tt, two seeds).
-alter vpd dc = supply
-option reltol=1e-3
-delete all
-stop when time > 98n
-resume
-alter vpd dc = 0
-let wake_end = search_edge - settle - 2e-9
-delete all
-stop when time > $&wake_end
-resume
-option reltol=2e-4
+if wake
+  alter vpd dc = supply
+  option reltol=1e-3
+  delete all
+  stop when time > 98n
+  resume
+  alter vpd dc = 0
+  let wake_end = search_edge - settle - 2e-9
+  delete all
+  stop when time > $&wake_end
+  resume
+  option reltol=2e-4
+end
 
 * the supply crossing, when one is asked for
 if crossing
@@ -270,7 +283,7 @@ if crossing
   alter vblb11 dc = supply
   alter vbl15 dc = supply
   alter vblb15 dc = supply
-  let moved = wake_end + settle
+  let moved = search_edge - 2e-9
   delete all
   stop when time > $&moved
   resume

@@ -347,6 +347,66 @@ class PowerDown(unittest.TestCase):
             measure.power_down(waves, VDD)
 
 
+class OffsetCommand(unittest.TestCase):
+    """The offset measure through its command, on a run with a power-down and on one without."""
+
+    def offset_waves(self, power_down):
+        waves = macro_waves(20, {})
+        time = waves["time"]
+        waves["v(rst_n)"] = ramp(time, edge(1) + 3.5e-9, 0, VDD)
+        done = ramp(time, edge(9) + 2.6e-9, 0, VDD)
+        sleep = np.zeros_like(time)
+        bias = np.full_like(time, 0.5)
+        if power_down:
+            # SLEEP from 2.5 ns after edge 10 to 2.5 ns after edge 12, DONE back 2.5 ns after edge 16
+            sleep = ramp(time, edge(10) + 2.5e-9, 0, VDD) - ramp(time, edge(12) + 2.5e-9, 0, VDD)
+            done = done - ramp(time, edge(10) + 2.5e-9, 0, VDD) + ramp(time, edge(16) + 2.5e-9, 0, VDD)
+            bias = bias - ramp(time, edge(10) + 2.5e-9, 0, 0.48, edge=2e-9) + ramp(time, edge(12) + 2.7e-9, 0, 0.48, edge=2e-9)
+        sae = np.zeros_like(time)
+        for cycle in range(20):
+            sae = np.maximum(sae, ramp(time, edge(cycle) + 1.0e-9, 0, VDD) - ramp(time, edge(cycle) + 2.5e-9, 0, VDD))
+        waves.update({"v(done)": done, "v(sleep)": sleep, "v(trim_bias)": bias, "v(sae)": sae})
+        for name in measure.enable_names():
+            waves[name] = np.zeros_like(time)
+        waves["v(en_one2_1)"] = ramp(time, edge(4) + 2.6e-9, 0, VDD)
+        return waves
+
+    def run_offset(self, waves):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_waves(folder, waves)
+            return subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "offset", "--waves", str(path),
+                                   "--vdd", str(VDD)], capture_output=True, text=True)
+
+    def figures(self, done):
+        return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines() if " = " in line}
+
+    def test_power_down_figures(self):
+        done = self.run_offset(self.offset_waves(power_down=True))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = self.figures(done)
+        # the wake runs from edge 12, the last before SLEEP falls, to DONE 2.5 ns after edge 16
+        self.assertAlmostEqual(figures["wake_ns"], 22.5, delta=0.05)
+        self.assertAlmostEqual(figures["sleep_bias_mv"], 20.0, delta=0.5)
+        self.assertEqual(figures["calibration_cycles"], 8)
+        self.assertAlmostEqual(figures["trim_setup_ns"], 5.0 - 2.6 + 1.0, places=1)
+
+    def test_no_power_down_prints_no_wake(self):
+        done = self.run_offset(self.offset_waves(power_down=False))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = self.figures(done)
+        self.assertNotIn("wake_ns", figures)
+        self.assertNotIn("sleep_bias_mv", figures)
+        self.assertEqual(figures["calibration_cycles"], 8)
+        self.assertIn("no power-down", done.stdout)
+
+    def test_missing_sleep_fails(self):
+        waves = self.offset_waves(power_down=True)
+        del waves["v(sleep)"]
+        done = self.run_offset(waves)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("v(sleep)", done.stderr)
+
+
 class Standby(unittest.TestCase):
     def current_waves(self, asleep_ua, awake_ua=50.0):
         # the source's current is negative while the macro draws; the power-down holds edges 4 to 8

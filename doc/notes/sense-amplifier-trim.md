@@ -131,8 +131,22 @@ own code. On the amplifier as it then was (tail on SAE), the reach fell short of
 | sf | 63.7 | 44.0 |
 | ss, 1.08 V, -20 C | 51.5 | 32.1 |
 
-The reach needs a tight tolerance on this deck: at sf it was 41.0, 43.5, 44.0 and 44.0 mV at reltol
-1e-4, 2e-5, 5e-6 and 1e-6, so the bench runs at 5e-6.
+The reach needed a tight tolerance on that amplifier: at sf it was 41.0, 43.5, 44.0 and 44.0 mV at
+reltol 1e-4, 2e-5, 5e-6 and 1e-6, so the bench ran at 5e-6. On the present amplifier (tail fired after
+the trim switches, charge dummies on the bias) the trim bench at the five corners gave, `signoff sim`
+on 2026-12-28 against the clean-clone sign-off of f35045d:
+
+| reltol | tt | ss | ff | sf | fs | CPU s a run |
+|---|---|---|---|---|---|---|
+| 5e-6 (sign-off of f35045d) | 62.79 | 65.92 | 62.50 | 64.36 | 62.60 | about 385 |
+| 2e-5 | 63.18 | 66.31 | 62.50 | 64.75 | 62.79 | 220 to 260 |
+| 1e-4 | 63.96 | 67.77 | 64.06 | 66.31 | 63.18 | 135 to 145 |
+
+The bench now runs at 1e-4, whose reach reads 0.6 to 1.9 mV (1 to 3%) above the run at 5e-6, so that
+it and the planted fault that reruns it at the five corners, one after another, fit in CI's time
+(design note "Whole-macro runs were ten times slower than planned", section "The sign-off outgrew
+CI's two hours"). The trim-table runs named in this note and in the design note "The shared trim
+bias" were taken at 5e-6.
 
 The same lateness left one residual above 5 mV at ss. The offset bench took threshold shifts on its
 input pairs, and with 2.1 mV on amplifier 1, that amplifier of sample 2 lay at 3.5 mV before
