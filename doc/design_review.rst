@@ -306,3 +306,10 @@ these.
      - serious
      - A dummy on BIAS per weight, pulled low by a NOR of its enables.
      - ``offset`` (offset_trimmed_large_codes)
+   * - R35
+     - The sign-off took 141 minutes and about 810 CPU-minutes on a machine about 1.6 times slower;
+       CI stopped a run at 120 minutes.
+     - serious
+     - Trim bench at reltol 1e-4, checkerboard at the default tolerance, the offset bench's wake
+       only in the large-code case and two seeds at ss.
+     - run times of the whole ``signoff run``

@@ -26,7 +26,7 @@ calibration logic, which is SystemVerilog co-simulated through d_cosim and Veril
 ## Results
 
 Figures from `signoff run` on signoff/sram64x4.toml and signoff/sram_array.toml in `.ci/run` on a
-clean clone of commit 65c6795, 2026-12-26, each the worst over the row's corners and mismatch
+clean clone of commit 04885f2, 2026-12-28, each the worst over the row's corners and mismatch
 samples. Every bench that holds the array simulates its extracted layout; the other blocks are
 schematics. `make check` runs the same sign-off. The datasheet (doc/datasheet.md) gives the same
 figures with their sources and curves, for those who place the macro.
@@ -37,45 +37,44 @@ figures with their sources and curves, for those who place the macro.
 | checkerboard | 256 bits, 140 cycles at 200 MHz | 256 at every corner | all five corners |
 | read_mismatch | 8 bits, five seeds a corner | 8 in all 25 runs | all five corners |
 | read_access | at most 4.0 ns | 1.80 ns | ss |
-| read_energy | at most 1.5 pJ | 1.330 pJ | tt |
-| read_energy_trimmed (project) | at most 1.5 pJ, five seeds | 1.340 to 1.433 pJ | tt |
-| read energy with the calibration logic (two goals) | at most 1.5 pJ | 1.385 pJ, seeds up to 1.488 pJ | tt |
+| read_energy | at most 1.5 pJ | 1.353 pJ | tt |
+| read_energy_trimmed (project) | at most 1.5 pJ, five seeds | 1.364 to 1.418 pJ | tt |
+| read energy with the calibration logic (two goals) | at most 1.5 pJ | 1.408 pJ, seeds up to 1.472 pJ | tt |
 | logic_idle_energy (project, reported) | none | 0.055 pJ a cycle after DONE | tt, routed logic |
 | write_far_cell (project) | 4 far cells written | 4 at every corner | all five corners |
-| bl_swing (project) | at most 300 mV | 270 to 320 mV, missed at ff and sf | ff |
-| wordline_off_at_sense (project) | at most 120 mV | 8.9 mV | sf |
-| offset_trimmed | at most 5 mV, 20 seeds a corner, after a power-down and wake | 4.625 mV over 100 runs (run of f35045d) | ff, sample 19 |
-| offset_untrimmed | reported | 5 to 37 mV, the largest of four (run of f35045d) | 100 runs |
-| offset_trimmed_large_codes (project) | at most 5 mV, the four amplifiers placed 55 to 59 mV from balance, no mismatch | 3.625 mV (run of f35045d) | ss |
-| trim_span | at least 50 mV | 63.7 mV (51.5 mV at ss, 1.08 V, -20 C, outside CI) | sf |
+| bl_swing (project) | at most 300 mV | 269 to 321 mV, missed at ff and sf | ff |
+| wordline_off_at_sense (project) | at most 120 mV | 60.7 mV | ff |
+| offset_trimmed | at most 5 mV, 20 seeds a corner | 4.625 mV over 100 runs | ff, sample 19 |
+| offset_untrimmed | reported | 5 to 37 mV, the largest of four | 100 runs |
+| offset_trimmed_large_codes (project) | at most 5 mV, the four amplifiers placed 55 to 59 mV from balance, no mismatch, after a power-down and wake | 1.875 to 3.625 mV at the five corners | ss |
+| offset_trimmed_after_wake (project) | at most 5 mV, two seeds, after a power-down and wake | 3.125 mV | ss, sample 2 |
+| trim_span | at least 50 mV | 63.2 mV at reltol 1e-4, 0.6 to 1.9 mV above 5e-6 (53.4 mV at ff, -20 C, slow passives, 1.08 V, `make trim-table` at 5e-6) | fs |
 | hold_leakage | at most 1 uA | 0.632 uA | ff, 105 C |
 | hold_fail | at most 1e-9 at Y = 80 mV | 1.0e-105 (beta 21.8 a side) | ff, 1.08 V, 105 C |
 | hold_fail_vs_mc | 0.5 to 2 | 0.74 and 0.78 | ss and ff |
 | hold_mc_failures | at least 20 | 54 and 50 of 2,000 | ss and ff |
-| trim_setup (project) | at least 1 ns | 2.85 ns | ff, sample 4 |
+| trim_setup (project) | at least 1 ns | 2.82 ns | ff, sample 4 |
 | calibration_cycles (project) | at most 10 | 8 | every run |
-| trim_bias_startup (project) | at most 65 ns | 59.75 ns with the leg drains held at 0.6 V; over 65 ns with the legs as wired, **not met** | ss |
-| trim_bias_wake (project) | at most 90 ns, the wake count | 69.6 ns with the leg drains held at 0.6 V; over 90 ns with the legs as wired, **not met** | ss |
-| standby_current (project) | at most 3 uA, macro on transistors | 2.55 uA, and 4.4 uA in the logic | ff, 1.32 V, 105 C |
+| trim_bias_startup (project) | at most 65 ns | 60.95 ns with the leg drains held at 0.6 V; over 65 ns with the legs as wired, **not met** | ss |
+| trim_bias_wake (project) | at most 90 ns, the wake count | 72.1 ns with the leg drains held at 0.6 V; over 90 ns with the legs as wired, **not met** | ss |
+| standby_current (project) | at most 3 uA, macro on transistors | 2.56 uA, and 4.4 uA in the logic | ff, 1.32 V, 105 C |
 | standby_wake_bits (project) | 16 bits read back after a wake | 16 | ff, 1.32 V, 105 C |
-| wake_time, bias_off_in_power_down (project) | at most 160 ns, at most 50 mV | 92.7 ns, 1.9 mV | every offset run |
-| model_bl_diff | within 10% of transistors | 0.4 to 5.8% | sf |
-| model_residual (project) | at most 5 mV | 2.13 to 3.26 mV | fs |
+| wake_time, bias_off_in_power_down (project) | at most 160 ns, at most 50 mV | 92.7 ns, 1.3 mV | ss, the large-code case at every corner |
+| model_bl_diff | within 10% of transistors | 0.7 to 5.4% | sf |
+| model_residual (project) | at most 5 mV | 1.99 to 2.24 mV | sf |
 | fsm_bench, fsm_reset | 0 | 0 and 0 | Icarus |
 | fsm_routed, fsm_setup_slack, fsm_hold_slack | 0, at least 0, at least 0 | 0, 0.180 ns, 0.120 ns | stock OpenROAD flow, slow and fast, 5% derate |
 | latchup_ties, wide_metal_space (project) | 0 | 0 and 0 | the drawn array |
 | sram_array: DRC, LVS | no error, a match | clean, matched | the drawn array |
 | array_hold_leakage, array_cells_held (project) | at most 1 uA, 256 | 0.632 uA, 256 | ff, 105 C |
 
-The three offset rows come from `.ci/run` on a clean clone of f35045d (2026-12-27), after each
-weight of the amplifiers' trim legs was given a dummy device on the shared bias (design note "Sense
-amplifier trim", section "Leg switching and the shared bias"); in that run every offset row held,
-though the sign-off refused bias_off_in_power_down's 1.56 mV as perhaps not in mV, which the offset
-bench now names as printed; and the checkerboard row stopped at its time-out of 30 minutes at every
-corner, on a machine where the tt checkerboard of the amplifier before that change took 39
-CPU-minutes against about 18 in earlier runs. With the time-out at 60 minutes, `signoff sim` of the
-checkerboard at the five corners read all 256 bits at each (40 to 43 minutes a corner, 2026-12-27).
-Without the dummies the offset case at large codes left 6.375 mV at fs and 6.125 mV at ss.
+In that run the 100 runs of the mismatch seeds search the trimmed offset from the first edge after
+DONE, and the macro goes through a power-down and wake before the search only in the large-code case
+at every corner and on two seeds at ss; the largest residuals at each corner were those that the run
+of f35045d (2026-12-27) had found after a wake in every run. The trim bench runs at reltol 1e-4, whose
+reach reads 0.6 to 1.9 mV above a run at 5e-6 (design note "Sense amplifier trim"). Each weight of the
+amplifiers' trim legs has a dummy device on the shared bias; without them the offset case at large
+codes left 6.375 mV at fs and 6.125 mV at ss.
 
 Five planted faults are caught: a search that clears the wrong code bit (fsm_bench), substrate
 ties dropped from the dummy ring (latchup_ties), a write driver drawn at 13 um for 0.13 um
@@ -115,9 +114,8 @@ Each of these commands does its own set-up (`tools/setup` installs what is missi
     make demo     # write eight words and read them back at typical, and print what was read
     make check    # build, run the project's tests, then signoff run on each configuration
 
-`make check` is what CI runs (`.ci/run`). The whole sign-off took 55 minutes on 8 cores, shared
-with other simulations, and about 377 CPU-minutes in the run of 65c6795, above the budget of 200
-(signoff/pending, ci_time).
+`make check` is what CI runs (`.ci/run`). The whole of `.ci/run` took 101 minutes on 8 cores and
+about 700 CPU-minutes in the run of 04885f2, above the budget of 200 (signoff/pending, ci_time).
 `make crossings` runs the crossings of the operating range, outside CI, `make trim-table` the trim
 at both ends of the supply over the corners and crossings, `make standby-reset` a whole-macro run
 with RST_N pulled low in power-down, `make cell-sizing` runs

@@ -99,9 +99,7 @@ It must then stay low for at least 18 cycles (90 ns), the bias's start from its 
 ## Results
 
 The figures come from `signoff run` on signoff/sram64x4.toml and signoff/sram_array.toml, run by
-`.ci/run` on a clean clone of commit 65c6795 (2026-12-26, 8 cores), except the three rows of
-amplifier offset, which come from the same on f35045d (2026-12-27), after the trim legs' charge
-dummies were added. Each is the worst over the row's corners and mismatch samples. The corners are
+`.ci/run` on a clean clone of commit 04885f2 (2026-12-28, 8 cores). Each is the worst over the row's corners and mismatch samples. The corners are
 tt (1.2 V, 27 C), ss (1.08 V, 105 C, slow wires), ff (1.32 V, -20 C, fast wires), sf (1.08 V, -20 C)
 and fs (1.32 V, 105 C). In the Source column, "extracted array" means a whole-macro or read-path
 bench in which the array is its extracted layout (capacitance only) and the other blocks are
@@ -112,29 +110,30 @@ schematics with estimated wire loads.
 | Bits read back, eight words written and read | 32 | 32 | tt | extracted array |
 | Checkerboard over all 64 words at 200 MHz, after calibration | 256 bits | 256 | every corner | extracted array |
 | Far word read after calibration, five mismatch seeds a corner | 8 bits | 8 in all 25 runs | every corner | extracted array |
-| Read access, clock to Q | at most 4.0 ns (stretch 2.8) | 1.798 ns | ss | extracted array |
-| Read energy a cycle, macro | at most 1.5 pJ | 1.330 pJ | tt | extracted array |
-| Read energy, five mismatch seeds | at most 1.5 pJ | 1.340 to 1.433 pJ | tt | extracted array |
-| Read energy with the calibration logic | at most 1.5 pJ | 1.385 pJ, seeds up to 1.488 pJ | tt | extracted array and routed logic |
+| Read access, clock to Q | at most 4.0 ns (stretch 2.8) | 1.802 ns | ss | extracted array |
+| Read energy a cycle, macro | at most 1.5 pJ | 1.353 pJ | tt | extracted array |
+| Read energy, five mismatch seeds | at most 1.5 pJ | 1.364 to 1.418 pJ | tt | extracted array |
+| Read energy with the calibration logic | at most 1.5 pJ | 1.408 pJ, seeds up to 1.472 pJ | tt | extracted array and routed logic |
 | Far cells written in one cycle | 4 | 4 | every corner | extracted array |
-| Largest bitline swing of a read | at most 300 mV | 270 to 320 mV, **missed at ff and sf** | ff | extracted array |
-| Far wordline at sense enable | at most 120 mV | 8.9 mV | sf | extracted array |
-| Amplifier offset after calibration and a power-down and wake, 20 seeds a corner | at most 5 mV | 4.625 mV (run of f35045d) | ff, seed 19 | schematic |
-| Amplifier offset before calibration, the largest of four | reported | 5 to 37 mV (run of f35045d) | 100 runs | schematic |
-| Amplifier offset after calibration, the four amplifiers placed 55 to 59 mV from balance, no mismatch | at most 5 mV | 3.625 mV (run of f35045d) | ss | schematic |
-| Trim reach, the smaller side | at least 50 mV | 63.7 mV | sf | schematic |
-| Trim codes stable before SAE | at least 1 ns | 2.85 ns | ff, seed 4 | schematic |
+| Largest bitline swing of a read | at most 300 mV | 269 to 321 mV, **missed at ff and sf** | ff | extracted array |
+| Far wordline at sense enable | at most 120 mV | 60.7 mV | ff | extracted array |
+| Amplifier offset after calibration, 20 seeds a corner | at most 5 mV | 4.625 mV | ff, seed 19 | schematic |
+| Amplifier offset before calibration, the largest of four | reported | 5 to 37 mV | 100 runs | schematic |
+| Amplifier offset after calibration, a power-down and a wake, the four amplifiers placed 55 to 59 mV from balance, no mismatch | at most 5 mV | 1.875 to 3.625 mV at the five corners | ss | schematic |
+| Amplifier offset after calibration, a power-down and a wake, two seeds | at most 5 mV | 3.125 mV | ss, seed 2 | schematic |
+| Trim reach, the smaller side | at least 50 mV | 63.2 mV at reltol 1e-4, 0.6 to 1.9 mV above 5e-6 | fs | schematic |
+| Trim codes stable before SAE | at least 1 ns | 2.82 ns | ff, seed 4 | schematic |
 | Cycles from the release of RST_N to DONE | at most 10 | 8 | every run | schematic |
-| Trim bias start-up, within 1%, leg drains held at 0.6 V | at most 65 ns | 59.75 ns; with the legs as wired, over 65 ns: **not met** | ss | schematic |
-| Trim bias unit current within 1% after SLEEP falls, leg drains held at 0.6 V | at most 90 ns | 69.6 ns; with the legs as wired, over 90 ns: **not met** | ss | schematic |
-| Supply current in power-down, clock running | at most 3 uA | 2.55 uA | ff, 1.32 V, 105 C | extracted array |
+| Trim bias start-up, within 1%, leg drains held at 0.6 V | at most 65 ns | 60.95 ns; with the legs as wired, over 65 ns: **not met** | ss | schematic |
+| Trim bias unit current within 1% after SLEEP falls, leg drains held at 0.6 V | at most 90 ns | 72.1 ns; with the legs as wired, over 90 ns: **not met** | ss | schematic |
+| Supply current in power-down, clock running | at most 3 uA | 2.56 uA | ff, 1.32 V, 105 C | extracted array |
 | Bits read back after a power-down and wake | 16 | 16 | ff, 1.32 V, 105 C | extracted array |
-| PD taken low to DONE | at most 160 ns | 92.7 ns | every offset run | schematic |
+| PD taken low to DONE | at most 160 ns | 92.7 ns | ss, the large-code case at every corner | schematic |
 | Hold failure probability at Y = 80 mV, 1.08 V, 105 C | at most 1e-9 | 1.0e-105 | ff | schematic cell, estimator |
 | Estimate over Monte Carlo, 2,000 samples | 0.5 to 2 | 0.74 and 0.78 | ss and ff | schematic cell |
 | Array hold leakage, 1.32 V, 105 C | at most 1 uA | 0.632 uA | ff | extracted array |
-| Model's bitline differential at SAE against transistors | within 10% | 0.4 to 5.8% | sf | model and extracted array |
-| Model's residual offset after calibration | at most 5 mV | 2.13 to 3.26 mV | fs | model |
+| Model's bitline differential at SAE against transistors | within 10% | 0.7 to 5.4% | sf | model and extracted array |
+| Model's residual offset after calibration | at most 5 mV | 1.99 to 2.24 mV | sf | model |
 | Calibration logic: testbench failures, unknowns after reset | 0 | 0 and 0 | | Icarus |
 | Calibration logic: routing and antenna violations | 0 | 0 | | stock OpenROAD flow |
 | Calibration logic: setup and hold slack, slow and fast, 5% derate | at least 0 | 0.180 and 0.120 ns | | routed logic, OpenSTA |
@@ -142,8 +141,8 @@ schematics with estimated wire loads.
 
 The bitline swing row is not met. A wordline pulse short enough for 300 mV at ff
 and sf was lost in the decoder under mismatch, so the pulse is set where it always forms. Over the
-25 mismatch runs the largest swing reaches 538 mV (ff, seed 3), and the smallest differential at
-SAE is 85.1 mV (tt, seed 4).
+25 mismatch runs the largest swing reaches 539 mV (ff, seed 3), and the smallest differential at
+SAE is 87.6 mV (tt, seed 4).
 
 The two trim bias rows are not met either. The bias bench holds the legs' drains at 0.6 V, where
 every leg is in saturation. In the macro every leg is off at power-up, and off wherever the codes
@@ -152,13 +151,14 @@ charge. With every leg drain at 0 V the same bench at ss gives a start-up of 76.
 90.0 ns, and over 20 mismatch samples 71.7 to 81.9 ns and 84.2 to 98.1 ns (hand runs, 2026-12-27,
 before the amplifiers' charge dummies, which add 1.2 ns to the start-up and 2.5 ns to the wake on
 the bias bench at ss). The benches start the clock 45 ns after the supply step and calibrate about
-70 ns after it, and the offset bench judges the residual after every wake. At ss the bias is then
+70 ns after it, and the offset bench judges the residual after a wake in the large-code case at every
+corner and on two seeds at ss. At ss the bias is then
 still rising: during the search it lies 10 to 2.4 mV under its value after the wake, which keeps one
 unit too many for an amplifier at a large code (section "Offset calibration").
 
 ![Read access and energy across the corners](figures/read_corners.png)
 
-The read energy is specified at tt. At ff and fs the same read takes 1.71 and 1.69 pJ, because the
+The read energy is specified at tt. At ff and fs the same read takes 1.75 and 1.66 pJ, because the
 supply is 1.32 V there.
 
 ## Offset calibration
@@ -166,16 +166,18 @@ supply is 1.32 V there.
 ![Amplifier offsets before and after calibration](figures/offsets.png)
 
 Each point is the largest offset of the four amplifiers in one mismatch seed, searched on the offset
-bench at the read common mode (VDD less 50 mV), after a power-down and wake. The trim step (LSB) is
+bench at the read common mode (VDD less 50 mV) from the first clock edge after DONE. The trim step (LSB) is
 3.96 to 4.58 mV on average at the five corners and both ends of the supply, and every step lies
 within 0.13 LSB of the mean (trim bench with all four passes, `make trim-table`, 2026-12-27). The
 search rounds to the nearer code: it decides the sign at 0.51 to 0.63 of the first step and the last
 bit at 0.38 to 0.48, so the residual stays near half a step. Each weight's legs switch a dummy
 device on the shared bias with them, so that enabling legs on the four amplifiers at once no longer
 moves the bias on which the search's trials are decided. With the four amplifiers placed 55 to 59 mV
-from balance by threshold shifts, without mismatch (row offset_trimmed_large_codes), the residual is
-at most 3.625 mV (ss) against 6.375 mV (fs) without the dummies; at ss the bias, still rising from
-power-up, keeps one unit too many there.
+from balance by threshold shifts, without mismatch, and searched after a power-down and wake (row
+offset_trimmed_large_codes), the residual is 1.875 to 3.625 mV over the five corners (ss the largest)
+against 6.375 mV (fs) without the dummies; at ss the bias, still rising from power-up, keeps one unit
+too many there. After a power-down and wake, two seeds at ss leave the same largest residuals as
+right after DONE (1.125 and 3.125 mV), with one of their eight amplifiers 0.25 mV apart. The trim step figures were taken with the trim bench at reltol 5e-6.
 
 ## Read model
 
@@ -188,15 +190,15 @@ SAE waveforms from a transistor read of the same corner, with which it is compar
 
 | Corner | SAE after the edge (ns) | Model (mV) | Transistors (mV) | -3 sigma far cell (mV) | Residual (mV) | Noise, estimate (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.667 | 124.1 | 130.3 | 96.0 | 2.57 | 2.64 |
-| ss | 1.072 | 118.5 | 125.3 | 89.0 | 2.64 | 3.23 |
-| ff | 0.452 | 146.3 | 153.3 | 118.2 | 2.49 | 2.34 |
-| sf | 0.846 | 126.7 | 134.4 | 95.3 | 2.13 | 2.04 |
-| fs | 0.599 | 141.4 | 141.5 | 113.6 | 3.26 | 2.89 |
+| tt | 0.629 | 126.7 | 133.2 | 97.9 | 2.08 | 2.71 |
+| ss | 1.017 | 120.6 | 127.1 | 90.5 | 2.23 | 3.45 |
+| ff | 0.423 | 150.5 | 158.7 | 121.4 | 2.05 | 2.31 |
+| sf | 0.809 | 127.8 | 135.0 | 96.1 | 2.24 | 1.11 |
+| fs | 0.551 | 149.5 | 149.9 | 120.0 | 1.99 | 2.80 |
 
 The noise is an estimate from a .noise run of the latch at one operating point (SAE at half the
 supply), because ngspice has no periodic noise analysis. With it the model's bit-error rate of the
--3 sigma far cell at the design's SAE is below 1e-157 at every corner (ss the highest), and in the
+-3 sigma far cell at the design's SAE is below 1e-143 at every corner (ss the highest), and in the
 run of c4c21b6 it fell below 1e-9 0.17 ns (ff) to 0.39 ns (ss) before SAE fired. The estimate is above the 1 mV a sigma that the
 timing budget allowed for latch noise, and is likely pessimistic (design note "Read model").
 
@@ -211,14 +213,14 @@ against a 2,000-sample Monte Carlo (doc/hold-margin.md).
 
 | Figure | Value | Where | Source |
 |---|---|---|---|
-| Power-down, clock running, macro on transistors | 2.55 uA | ff, 1.32 V, 105 C | standby bench |
+| Power-down, clock running, macro on transistors | 2.56 uA | ff, 1.32 V, 105 C | standby bench |
 | the same | 0.197 uA | tt, 1.2 V, 27 C | standby bench, `signoff sim` of 65c6795 by hand |
 | Power-down, calibration logic | 4.39 uA with the clock running, 4.31 uA stopped | ff, 1.32 V, 105 C | routed logic on the kit's cells in ngspice |
 | Trim bias in power-down | 0.19 uA | ff, 1.32 V, 105 C | bias bench |
 | Array hold leakage | 0.632 uA | ff, 1.32 V, 105 C | leak bench, extracted array |
-| Running, between accesses, clock running | 27.8 uA | tt, no mismatch | read bench, last 0.5 ns of each read cycle |
-| the same, five mismatch seeds | 31.5 to 49.1 uA | tt | read bench |
-| the same, worst of the 30 read runs | 74.7 uA | ff, seed 4 | read bench |
+| Running, between accesses, clock running | 21.9 uA | tt, no mismatch | read bench, last 0.5 ns of each read cycle |
+| the same, five mismatch seeds | 25.3 to 31.5 uA | tt | read bench |
+| the same, worst of the 30 read runs | 45.4 uA | ff, seed 1 | read bench |
 | Calibration logic, energy a cycle after DONE | 0.055 pJ | tt | routed logic in ngspice |
 | Calibration logic, first cycle after DONE | 0.679 pJ | tt | routed logic in ngspice |
 | Calibration logic, leakage | 129 nW and 222 nW | 1.32 V, -40 C and 1.08 V, 125 C | flow's power report, kit Liberty |
@@ -233,7 +235,7 @@ stopped.
 The co-simulated calibration logic draws no supply current in the macro's benches, so its figures
 come from the routed gate netlist, simulated on the kit's cells. The kit has no standard-cell
 Liberty at ff, 1.32 V and 105 C, so its leakage there is taken from the same simulation. At that
-corner it leaks more than the rest of the macro, and the macro with its logic draws about 7.1 uA in
+corner it leaks more than the rest of the macro, and the macro with its logic draws about 7.0 uA in
 power-down. The first cycle after DONE carries the fall of the last gated clock pulse through the
 logic's clock tree and registers, so a read in that cycle, after a calibration or a wake, would
 take about 2 pJ. Every later read adds 0.055 pJ.
@@ -246,7 +248,7 @@ so this is a rough comparison.
 
 | Figure | mainarray-sram | Kit's 64 by 64 macro |
 |---|---|---|
-| Energy a cycle, typical | 1.334 pJ for a read of 4 bits (0.33 pJ a bit) | 56.8 pJ (56.8 uW/MHz) for 64 bits (0.89 pJ a bit) |
+| Energy a cycle, typical | 1.353 pJ for a read of 4 bits (0.34 pJ a bit) | 56.8 pJ (56.8 uW/MHz) for 64 bits (0.89 pJ a bit) |
 | Standby, typical | 0.197 uA in power-down, without the calibration logic | 49.5 nW leakage (41 nA at 1.2 V) |
 | Area | array and dummy ring 1,797 um² for 256 bits; periphery not drawn | 50,489 um² for 4,096 bits |
 

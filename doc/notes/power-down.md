@@ -35,12 +35,13 @@ the raised output.
 ## The wake count
 
 The wake count is set by the time the unit current, not BIAS, comes within 1% of its settled value
-after SLEEP falls (bias bench, wake_unit_ns). It is 69.6 ns at ss, the slowest of the five corners
+after SLEEP falls (bias bench, wake_unit_ns). It was 69.6 ns at ss (72.1 ns since the amplifiers'
+charge dummies, clean-clone sign-off of 04885f2), the slowest of the five corners
 and four crossings, and was up to 75.8 ns over 20 mismatch samples at ss, all with the legs' drains
 held at 0.6 V (90.0 ns at ss with them at 0 V, signoff/pending, trim_bias_wake); a wire of 30 fF on BIAS
 added about 5 ns with an earlier bias core (design note "The shared trim bias", section "Off state and
 wake"). 18 cycles give 90 ns from SLEEP falling to DONE. DONE then rises 92.6 ns after the edge that takes PD low, in every run of
-the offset bench.
+the offset bench that powers down.
 
 ## Runs
 
@@ -65,6 +66,13 @@ on the kit's cells it leaks 4.4 µA at this corner, more than the rest of the ma
   130 for a read, almost all of them at the clock edges. The tolerance is eased from 2e-4 to 1e-3
   between the power-down and the end of the wake, where nothing is searched, which brought the deck
   to 71.8 CPU-seconds with every searched offset unchanged.
+- Later the whole sign-off outgrew CI's two hours, and the wake, which added about 1,050 time points
+  (41%) and a quarter of the CPU time to every run of the offset bench (136 against 109 CPU-seconds
+  at tt, seed 1, 2026-12-28), left the 100 runs of the mismatch seeds. The bench powers down only in
+  its runs of power_down = 1: the large-code case at every corner, where a bias not yet settled after
+  the wake moves the residual most, and two seeds at ss, where the bias wakes slowest (design note
+  "Whole-macro runs were ten times slower than planned", section "The sign-off outgrew CI's two
+  hours").
 - BIAS was still at 62 to 79 mV at the end of the offset bench's 10 ns power-down at ss, with a
   0.3 um pull-down. The pull-down is now 1 um wide.
 - The first power-down measure took SLEEP's first rise in the waveform, which was the logic's

@@ -143,7 +143,7 @@ on 2026-12-28 against the clean-clone sign-off of f35045d:
 | 1e-4 | 63.96 | 67.77 | 64.06 | 66.31 | 63.18 | 135 to 145 |
 
 The bench now runs at 1e-4, whose reach reads 0.6 to 1.9 mV (1 to 3%) above the run at 5e-6, so that
-it and the planted fault that reruns it at the five corners, one after another, fit in CI's time
+it and the planted fault that reruns it at the five corners, two at a time, fit in CI's time
 (design note "Whole-macro runs were ten times slower than planned", section "The sign-off outgrew
 CI's two hours"). The trim-table runs named in this note and in the design note "The shared trim
 bias" were taken at 5e-6.
@@ -283,7 +283,10 @@ power-down and wake: offset after calibration at most 2.875 mV at tt, 3.125 at s
 of its value in the reads; its amplifier 0, 15 mV from balance, took code 3 where code 4 would
 have left about -1 mV. Before calibration the largest of the four was 5 to 37 mV, and the root mean
 square of all four was 10.9 (ss) to 13.6 mV (ff). offset_trimmed_large_codes gave 3.625 mV at ss
-and 2.875 mV at fs, and offset_trimmed_rounding 3.125 mV (amplifier 1 of sample 2 -1.625 mV).
+and 2.875 mV at fs, and offset_trimmed_rounding 3.125 mV (amplifier 1 of sample 2 -1.625 mV). In
+the clean-clone sign-off of 04885f2 (2026-12-28) the 100 seeds' runs search right after DONE, without
+the power-down, and gave the same largest offset at every corner; offset_trimmed_large_codes, now at
+every corner and after a wake, gave 1.875 to 3.625 mV (ss the largest).
 
 ### What is left
 

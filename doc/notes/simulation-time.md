@@ -230,3 +230,84 @@ The gear runs gave the sign-off's figures exactly. Trap saved 12 to 15% where it
 moved the read figures and stopped the checkerboard at ss, so every deck keeps gear. The idle
 current follows the trim codes, so its 60% rise suggests that calibration ended on other codes;
 the runs did not save them.
+
+## The sign-off outgrew CI's two hours
+
+`.ci/run` on a clean clone of f35045d (2026-12-27, 8 cores) took 141 minutes, and CI stopped the run
+of 78f6b38, which also raised the checkerboard's time-out from 30 to 60 minutes, at its 7,200 s.
+Summed over the run folders of f35045d: offset 341.9 CPU-minutes (104 runs), read 189.8 (30),
+checkerboard 150 (five runs stopped at 30 minutes; 40 to 43 minutes a corner when let run), trim
+32.1 (5), planted faults 57.4, of which the trim fault took 53.7. A [[fault]] reruns its row's runs
+two at a time, so the trim fault's five runs at reltol 5e-6 took 30 minutes after the other runs had
+ended.
+
+Two causes were measured, by `signoff sim` of the offset deck at tt, seeds 1 and 2, on clones of
+older commits side by side (2026-12-28):
+
+| Commit | Deck | Time points, seed 1 | CPU s a run |
+|---|---|---|---|
+| 7fdb76c | before the power-down | 2,372 | 87 (four runs at a time) |
+| 65c6795 | power-down and wake before the trimmed search | 3,420 | 133 to 138 (eight at a time) |
+| 5aa4224 | tail fired after the trim switches, threshold-referenced bias | 3,661 | 147 to 154 (eight) |
+| 2ff9999 | 1 TOhm shunts, untrimmed search to 64 mV | 3,644 | 147 to 153 (eight) |
+| 78f6b38 | charge dummies on the bias | 3,609 | 146 to 174 (four or five) |
+
+- This machine ran the deck of 7fdb76c in 87 CPU-seconds against 45 to 58 in the sign-offs of
+  2026-12-25 and 26, so it is about 1.6 times slower than the machine of those runs.
+- The power-down and wake added about 1,050 time points (41%) to every offset run, not the 15% that
+  the first hand runs suggested. A clock cycle of the wake, with the control block's clock halted,
+  still takes about 41 time points, 20 at each edge of the clock source: after each of the pulse's
+  breakpoints ngspice restarts the step at about 2 ps and grows it from there. In CPU time, with the
+  tolerance eased in the wake, it is a quarter (136 against 109 CPU-seconds at tt, seed 1, the deck
+  with and without the power-down side by side).
+
+What was changed:
+
+- The trim bench runs at reltol 1e-4 instead of 5e-6: about 140 CPU-seconds a run against 385, with
+  the reach 0.6 to 1.9 mV higher at the five corners (design note "Sense amplifier trim", section
+  "SAE from the control block").
+- The checkerboard runs at the default tolerance with 1 TOhm from every node to ground, which runs
+  the corner at ss that once stopped on a time step too small: 256 bits at every corner, 33 to 34
+  minutes a corner with the five side by side, against 40 to 43 at reltol 5e-4.
+- The offset bench powers down only in its runs of power_down = 1: the large-code case at every
+  corner, which also gives wake_time and bias_off_in_power_down, and two seeds at ss
+  (offset_trimmed_after_wake). The 100 runs of the mismatch seeds and the rounding case start the
+  trimmed search at the first edge after DONE. At tt, seeds 1 and 2 left the same residuals with and
+  without the power-down. `signoff sim` of the offset bench with two seeds at every corner (19 runs,
+  eight at a time) took 41.4 CPU-minutes and met every offset row.
+
+Tried and not kept:
+
+- A clock from a behavioural source with tanh edges, which sets no breakpoints: the step grew past
+  the clock's edges, the run took 1,023 time points, and calibration failed (every trimmed search
+  ended at the edge of its +-8 mV range; tt, seeds 1 and 2).
+- The read deck at the default tolerance with 1 TOhm shunts: 21% fewer time points on seeds 1 to 3
+  at tt, but the far wordline at SAE rose from 37 to 52 mV and from 120 to 173 mV, the swing by 10 to
+  33 mV and the energy of seed 3 by 0.009 pJ, against the sign-off of f35045d.
+- chgtol=1e-13 on the read deck, at reltol 1e-3 and 2e-3: the reads failed (4 and 0 of 8 bits).
+- The search steps' pauses moved from 3 ns after a rising edge onto the end of the falling edge, a
+  breakpoint already: 3.2% fewer time points and 3.4% less time (tt, seed 1), and one amplifier's
+  residual moved by a search step.
+- KLU on the trim bench: the same figures in the same time.
+
+`.ci/run` on a clean clone of 04885f2 (2026-12-28, 8 cores, nothing else simulating) took 101
+minutes against 141 for f35045d: 88 minutes for the rows of sram64x4, 12 for its planted faults, and
+under two for the set-up, the tests and sram_array. Every row held but bl_swing, which is listed
+open, and the largest offsets at each corner were those of f35045d. Summed over its run folders:
+
+| Bench | Runs | CPU-minutes | Run of f35045d |
+|---|---|---|---|
+| offset | 109 | 272.2 | 341.9 (104 runs) |
+| read | 30 | 162.2 | 189.8 |
+| checkerboard | 5 | 158.8 | about 205 when let run (150 with the time-outs) |
+| model | 5 | 13.6 | |
+| trim | 5 | 11.8 | 32.1 |
+| mpfp and mpfp_mc | 4 | 10.5 | |
+| function, standby, fsm_flow | 3 | 22.0 | |
+| write, bias, leak, fsm, rules | 13 | 4.3 | |
+| planted faults | 5 | about 46 | 57.4 |
+| total | | about 700 | about 810 |
+
+The 100 offset runs, 30 reads and five checkerboards that the locked rows ask for come to about 570
+CPU-minutes on this machine, so the budget of 200 stays out of reach, and it stays listed as
+ci_time.

@@ -52,7 +52,9 @@ a supply change.
 
 The trim must reach 50 mV at every corner and crossing, with a step whose half stays well under
 5 mV. `make trim-table` runs the trim bench with all four passes at both ends of the supply at the
-five corners and the four crossings. On 2026-12-27 it gave:
+five corners and the four crossings. On 2026-12-27, with the bench at reltol 5e-6, it gave (the
+bench now runs at 1e-4, whose reach at the five corners reads 0.6 to 1.9 mV higher; design note
+"Sense amplifier trim"):
 
 | Corner | Reach at 1.08 V (mV) | Step at 1.08 V (mV) | Worst step at 1.08 V (LSB) | Reach at 1.32 V (mV) | Step at 1.32 V (mV) | Worst step at 1.32 V (LSB) |
 |---|---|---|---|---|---|---|
