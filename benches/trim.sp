@@ -85,7 +85,7 @@ xal3 al3 0 cparasitic c=4f
 xal4 al4 0 cparasitic c=4f
 xal5 al5 0 cparasitic c=4f
 
-* At reltol 1e-4 the reach reads 1.2 to 1.9 mV (2 to 3%) above a run at 5e-6, at a third of its time,
+* At reltol 1e-4 the reach reads 0.6 to 1.9 mV (1 to 3%) above a run at 5e-6, at a third of its time,
 * so that the five corners and the planted fault that reruns them fit the sign-off's time; the design
 * note "Sense amplifier trim" gives both sets of figures.
 .options method=gear reltol=1e-4
